@@ -1,0 +1,40 @@
+* preamplifier operating point
+
+Vddp vddp 0 {vdd_pre}
+Ipre ib_pre 0 20u
+Imf ib_mf 0 1u
+
+* strip
+Cdet in 0 3p
+Ileak 0 in 1n
+
+xpre in pz vin_rep ib_pre ib_mf vddp 0 ophwin_preamp
+
+* summing node held at VIN_REP
+Epz pzref 0 vin_rep 0 1
+Vpz pzref pz 0
+
+* copy of Mf at a large VDS for Isat
+Egate gcopy 0 xpre.gate 0 1
+Esource scopy 0 in 0 1
+Edrain dcopy 0 in 0 1
+Vdrain dcopy dmeas -0.45
+Xcopy dmeas gcopy scopy vddp sky130_fd_pr__pfet_01v8 W=6 L=16 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+.control
+set num_threads=1
+op
+let vin = v(in)
+let vin_rep = v(vin_rep)
+let vout = v(xpre.out)
+let vref = v(xpre.ref)
+let vfold = v(xpre.fold)
+let vgate = v(xpre.gate)
+let vcasn = v(xpre.vcasn)
+let vbn = v(xpre.vbn)
+let idd_ua = -i(vddp)*1e6
+let isat_na = -i(vdrain)*1e9
+let ipz_na = i(vpz)*1e9
+print vin vin_rep vout vref vfold vgate vcasn vbn idd_ua isat_na ipz_na
+.endc
+.end

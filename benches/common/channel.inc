@@ -1,0 +1,33 @@
+* channel under test with its strip, tester lines and loads
+xch IN VTHL VTHH VBL CODE3 CODE2 CODE1 CODE0 STROBE VCAL DISC_L DISC_H SHAPER_OUT
++ VDDP VDDA VSSA ophwin_channel
+
+* rails from their regulators
+Rddp vddp_src VDDP 0.5
+Rdda vdda_src VDDA 0.5
+Vssa VSSA 0 0
+
+* strip
+Cstrip IN VSSA 3p
+Ileak VSSA IN 1n
+
+* tester lines
+Rvbl vbl_src VBL 10k
+Rthl thl_src VTHL 10k
+Rthh thh_src VTHH 10k
+Cvbl VBL VSSA 2p
+Cthl VTHL VSSA 2p
+Cthh VTHH VSSA 2p
+
+* injector held idle
+Vcode3 CODE3 VSSA 0
+Vcode2 CODE2 VSSA 0
+Vcode1 CODE1 VSSA 0
+Vcode0 CODE0 VSSA 0
+Vstrobe STROBE VSSA 0
+
+* pad and counter loads
+Cpad SHAPER_OUT VSSA 1p
+Ccal VCAL VSSA 1p
+Cdisc_l DISC_L VSSA 20f
+Cdisc_h DISC_H VSSA 20f

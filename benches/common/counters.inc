@@ -1,0 +1,15 @@
+* window counters in Icarus through d_cosim
+* d_cosim maps the first node of a list to the most significant bit.
+.model counters d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ophwin_counters.vvp"]
+.model to_logic adc_bridge(in_low=0.6 in_high=1.2 rise_delay=10p fall_delay=10p)
+.model to_level dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 input_load=1f t_rise=1n t_fall=1n)
+
+Vclk clk VSSA PULSE(0 {vdd_dig} 0 1n 1n 24n 50n)
+adig [DISC_H DISC_L gate rst_n clk] [dh dl dgate drst dclk] to_logic
+acount [dh dl dgate drst dclk]
++ [h15 h14 h13 h12 h11 h10 h9 h8 h7 h6 h5 h4 h3 h2 h1 h0
++  l15 l14 l13 l12 l11 l10 l9 l8 l7 l6 l5 l4 l3 l2 l1 l0] counters
+alevel [l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15
++       h0 h1 h2 h3 h4 h5 h6 h7 h8 h9 h10 h11 h12 h13 h14 h15]
++ [vl0 vl1 vl2 vl3 vl4 vl5 vl6 vl7 vl8 vl9 vl10 vl11 vl12 vl13 vl14 vl15
++  vh0 vh1 vh2 vh3 vh4 vh5 vh6 vh7 vh8 vh9 vh10 vh11 vh12 vh13 vh14 vh15] to_level

@@ -1,0 +1,130 @@
+"""Waveform measurements shared by the benches and the model flow."""
+
+import math
+
+import numpy as np
+
+ELECTRON = 1.602176634e-19
+
+
+class MeasureError(ValueError):
+    """A waveform or table that cannot give the figure asked for."""
+
+
+def read_table(path, columns=None):
+    """Reads an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if len(lines) < 2:
+        raise MeasureError(f"{path} has no data rows")
+    names = lines[0]
+    try:
+        data = np.array([[float(word) for word in row] for row in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed row: {error}") from error
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path}: rows do not match the header {names}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    table = dict(zip(names, data.T))
+    for name in columns or []:
+        if name not in table:
+            raise MeasureError(f"{path} has no column {name}")
+    return table
+
+
+def _window(t, v, start, stop):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 2:
+        raise MeasureError("time and value arrays differ or are too short")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time is not monotonic")
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two points between {start} and {stop} s")
+    return t[inside], v[inside]
+
+
+def baseline(t, v, start, stop):
+    """Time-weighted mean of v over [start, stop]."""
+    tw, vw = _window(t, v, start, stop)
+    return float(np.trapezoid(vw, tw) / (tw[-1] - tw[0]))
+
+
+def peak(t, v, start, stop):
+    """Largest value over [start, stop] and its time, refined by a parabola."""
+    tw, vw = _window(t, v, start, stop)
+    index = int(np.argmax(vw))
+    if 0 < index < len(vw) - 1:
+        t0, t1, t2 = tw[index - 1:index + 2]
+        v0, v1, v2 = vw[index - 1:index + 2]
+        denominator = (t0 - t1) * (t0 - t2) * (t1 - t2)
+        a = (t2 * (v1 - v0) + t1 * (v0 - v2) + t0 * (v2 - v1)) / denominator
+        b = (t2 * t2 * (v0 - v1) + t1 * t1 * (v2 - v0) + t0 * t0 * (v1 - v2)) / denominator
+        if a < 0:
+            top = -b / (2 * a)
+            if t0 <= top <= t2:
+                c = v1 - a * t1 * t1 - b * t1
+                return float(a * top * top + b * top + c), float(top)
+    return float(vw[index]), float(tw[index])
+
+
+def pulse_amplitude(t, v, pulse_time, base_window, peak_window):
+    """Peak height above the baseline taken just before the pulse, and the peak's delay."""
+    level = baseline(t, v, pulse_time - base_window, pulse_time)
+    top, when = peak(t, v, pulse_time, pulse_time + peak_window)
+    return top - level, when - pulse_time, level
+
+
+def best_line(x, y):
+    """Least-squares slope and intercept."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.shape != y.shape or x.size < 2 or np.ptp(x) == 0:
+        raise MeasureError("a line needs two or more distinct points")
+    slope, intercept = np.polyfit(x, y, 1)
+    return float(slope), float(intercept)
+
+
+def worst_deviation(x, y):
+    """Deviation from the best line with the largest magnitude, sign kept."""
+    slope, intercept = best_line(x, y)
+    residual = np.asarray(y, dtype=float) - (slope * np.asarray(x, dtype=float) + intercept)
+    return float(residual[int(np.argmax(np.abs(residual)))])
+
+
+def nonlinearity_percent(x, y, full_scale):
+    """Worst deviation from the best line in percent of the line's value at full_scale."""
+    slope, intercept = best_line(x, y)
+    reference = slope * full_scale + intercept
+    if reference == 0:
+        raise MeasureError("the best line is zero at full scale")
+    return 100.0 * abs(worst_deviation(x, y)) / abs(reference)
+
+
+def rising_edges(t, v, threshold):
+    """Number of upward crossings of threshold."""
+    v = np.asarray(v, dtype=float)
+    if v.size < 2:
+        raise MeasureError("too few points to count edges")
+    above = v > threshold
+    return int(np.count_nonzero(above[1:] & ~above[:-1]))
+
+
+def charge(t, i, start, stop):
+    """Integral of a current over [start, stop], in coulombs."""
+    tw, iw = _window(t, i, start, stop)
+    return float(np.trapezoid(iw, tw))
+
+
+def enc_electrons(noise_rms_volts, gain_volts_per_electron):
+    """Equivalent noise charge from the output rms noise and the peak gain."""
+    if not (math.isfinite(noise_rms_volts) and math.isfinite(gain_volts_per_electron)):
+        raise MeasureError("noise or gain is not finite")
+    if noise_rms_volts < 0 or gain_volts_per_electron <= 0:
+        raise MeasureError("noise must be positive and the gain above zero")
+    return noise_rms_volts / gain_volts_per_electron
