@@ -18,13 +18,12 @@ XM2E VP VN NR VSSA sky130_fd_pr__nfet_01v8 W=24 L=2 nf=4 ad=3.48 as=5.22 pd=27.5
 XM2F VP VN NR VSSA sky130_fd_pr__nfet_01v8 W=24 L=2 nf=4 ad=3.48 as=5.22 pd=27.5 ps=41.2
 XM2G VP VN NR VSSA sky130_fd_pr__nfet_01v8 W=24 L=2 nf=4 ad=3.48 as=5.22 pd=27.5 ps=41.2
 XM2H VP VN NR VSSA sky130_fd_pr__nfet_01v8 W=24 L=2 nf=4 ad=3.48 as=5.22 pd=27.5 ps=41.2
-XR1 NR VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=141
+XR1 NR VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=146
 
 * start-up
-* The stack conducts only in the dead state (VP at the rail, VN at ground). Running, VP sits
-* near VN and the stack carries no current.
-XMS1 VP VP NS VSSA sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS2 NS NS VN VSSA sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The diode conducts only in the dead state (VP at the rail, VN at ground). Running, VP sits
+* within 0.25 V of VN and the diode carries no current worth counting.
+XMS VP VP VN VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cwire_vn VN VSSA 20f
 
 * master of the output mirrors, 2 uA

@@ -12,7 +12,10 @@ class MeasureError(ValueError):
 
 
 def read_table(path, columns=None):
-    """Reads an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    """Reads an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Column names are lower-cased, since ngspice keeps the deck's spelling of nodes.
+    """
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -20,7 +23,7 @@ def read_table(path, columns=None):
         raise MeasureError(f"cannot read {path}: {error}") from error
     if len(lines) < 2:
         raise MeasureError(f"{path} has no data rows")
-    names = lines[0]
+    names = [name.lower() for name in lines[0]]
     try:
         data = np.array([[float(word) for word in row] for row in lines[1:]])
     except ValueError as error:
@@ -128,3 +131,43 @@ def enc_electrons(noise_rms_volts, gain_volts_per_electron):
     if noise_rms_volts < 0 or gain_volts_per_electron <= 0:
         raise MeasureError("noise must be positive and the gain above zero")
     return noise_rms_volts / gain_volts_per_electron
+
+
+def first_rise(t, v, threshold, after):
+    """Time at which v first rises through threshold after the given time, interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    above = v > threshold
+    crossings = np.nonzero(above[1:] & ~above[:-1] & (t[1:] > after))[0]
+    if crossings.size == 0:
+        raise MeasureError(f"no rise through {threshold} after {after} s")
+    k = int(crossings[0])
+    fraction = (threshold - v[k]) / (v[k + 1] - v[k])
+    return float(t[k] + fraction * (t[k + 1] - t[k]))
+
+
+def value_at(t, v, when):
+    """v interpolated at a time inside the record."""
+    t = np.asarray(t, dtype=float)
+    if not t[0] <= when <= t[-1]:
+        raise MeasureError(f"{when} s lies outside the record")
+    return float(np.interp(when, t, np.asarray(v, dtype=float)))
+
+
+def settle_time(t, v, start, tolerance):
+    """Time after start from which v stays within tolerance (a fraction) of its last value.
+
+    The settled stretch must cover the last tenth of the record at least.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    final = v[-1]
+    if final == 0:
+        raise MeasureError("the final value is zero")
+    outside = np.nonzero(np.abs(v - final) > tolerance * abs(final))[0]
+    if outside.size == 0:
+        return 0.0
+    last = int(outside[-1])
+    if t[-1] - t[last + 1] < 0.1 * (t[-1] - t[0]):
+        raise MeasureError("the record ends before the value has settled for a tenth of it")
+    return float(max(t[last + 1] - start, 0.0))

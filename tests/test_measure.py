@@ -110,3 +110,26 @@ def test_window_refuses_too_few_points(pulse):
     t, v = pulse
     with pytest.raises(measure.MeasureError):
         measure.baseline(t, v, 20e-6, 30e-6)
+
+
+def test_first_rise_and_value_at():
+    t = np.linspace(0, 10, 1001)
+    ramp = t.copy()
+    assert measure.first_rise(t, ramp, 2.5, 0) == pytest.approx(2.5)
+    assert measure.value_at(t, 2 * t, 2.5) == pytest.approx(5.0)
+    with pytest.raises(measure.MeasureError):
+        measure.first_rise(t, 10 - ramp, 2.5, 0)
+    with pytest.raises(measure.MeasureError):
+        measure.value_at(t, t, 11.0)
+
+
+def test_settle_time_from_either_side():
+    t = np.linspace(0, 100e-6, 10001)
+    rising = 1e-6 * (1 - np.exp(-t / 5e-6))
+    falling = 1e-6 * (1 + np.exp(-t / 5e-6))
+    expected = 5e-6 * math.log(50)
+    assert measure.settle_time(t, rising, 0, 0.02) == pytest.approx(expected, rel=1e-2)
+    assert measure.settle_time(t, falling, 0, 0.02) == pytest.approx(expected, rel=1e-2)
+    assert measure.settle_time(t, rising, 10e-6, 0.02) == pytest.approx(expected - 10e-6, rel=2e-2)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(t, np.where(t < t[-1], 1.0, 2.0), 0, 0.02)

@@ -12,9 +12,21 @@ vinj INJ OUT 0
 .control
 set num_threads=1
 op
-print v(xbias.vn) v(xbias.vp) v(xbias.vc) v(xbias.vco) v(xbias.vm) v(xbias.nr) v(xbias.n1) v(xbias.n2) v(xbias.npre)
-print i(vpre) i(vmf) i(vshp) i(vdisl) i(vdish) i(vinj) i(vddp)
-dc vout 0.3 1.8 0.1
-print i(vpre) i(vmf) i(vshp) i(vinj)
+let pre_ua = -i(vpre)*1e6
+let mf_ua = -i(vmf)*1e6
+let shp_ua = -i(vshp)*1e6
+let disl_ua = -i(vdisl)*1e6
+let dish_ua = -i(vdish)*1e6
+let inj_ua = -i(vinj)*1e6
+let core_ua = -i(vddp)*1e6
+print pre_ua mf_ua shp_ua disl_ua dish_ua inj_ua core_ua
+
+* compliance from 0.4 V to the rail, against the value at 1.0 V
+dc vout 0.4 1.7 0.02
+let ishp = -i(vshp)
+let ref = ishp[30]
+let dev = abs(ishp/ref - 1)*100
+let compliance_pct = vecmax(dev)
+print compliance_pct
 .endc
 .end

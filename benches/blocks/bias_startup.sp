@@ -1,4 +1,5 @@
 * ophwin bias: start-up after a supply ramp
+* the ramp ends at 11 us
 xbias VDDP 0 PRE MF SHP DISL DISH INJ ophwin_bias
 vddp VDDP 0 pwl(0 0 1u 0 11u {vdd_pre})
 vdda VDDA 0 {vdd}
@@ -13,23 +14,19 @@ xlinj INJ INJ VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=2
 
 .control
 set num_threads=1
+save vddp#branch vdda#branch xbias.vp xbias.vn
 tran 20n 200u uic
-let ipre = -i(vdda)
-meas tran ifinal avg ipre from=180u to=200u
-let err = abs(ipre/ifinal - 1)
+let iout = -i(vdda)
+meas tran ifinal avg iout from=180u to=200u
+let err = abs(iout/ifinal - 1)
 meas tran tlast when err=0.02 cross=last
 let settle_us = (tlast - 11u)*1e6
 print settle_us
 meas tran iddp avg i(vddp) from=180u to=200u
 let bias_ua = -iddp*1e6
 let out_ua = ifinal*1e6
+let vpvn = v(xbias.vp) - v(xbias.vn)
+meas tran vpvn_final find vpvn at=199u
 print bias_ua out_ua
-let vn = v(xbias.vn)
-let vp = v(xbias.vp)
-let vc = v(xbias.vc)
-let ins = ipre
-linearize vn vp vc ins
-set width=200
-print vn vp vc ins > wave.txt
 .endc
 .end

@@ -18,8 +18,8 @@ Vpz pzref pz 0
 Egate gcopy 0 xpre.gate 0 1
 Esource scopy 0 in 0 1
 Edrain dcopy 0 in 0 1
-Vdrain dcopy dmeas -0.45
-Xcopy dmeas gcopy scopy vddp sky130_fd_pr__pfet_01v8 W=6 L=16 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Vdrain dcopy dmeas 0.45
+Xcopy dmeas gcopy scopy vddp sky130_fd_pr__pfet_01v8_lvt W=8 L=12 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .control
 set num_threads=1

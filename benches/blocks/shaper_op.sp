@@ -1,0 +1,93 @@
+* shaper operating point and settling of the baseline
+.param leak = 20n
+
+* preamplifier stand-in: PZ capacitor and the Mpz current
+vpre pre 0 0
+cpz pre sum 2p
+impz sum 0 {leak}
+cwire_sum sum 0 20f
+
+* references, bias and load
+vvin vin_src 0 1.2
+rvin vin_src vin_rep 1k
+vvbl vbl_src 0 0.3
+rvbl vbl_src vbl 10k
+vdda vdda 0 {vdd}
+ibias ib_shp 0 10u
+cload out 0 1.5p
+
+xdut sum vin_rep vbl out ib_shp vdda 0 ophwin_shaper
+
+.control
+set num_threads=1
+op
+let idda = -i(vdda)
+print v(sum) v(vin_rep) v(xdut.xcore.out1) v(xdut.n2a) v(xdut.xcore.out2a) v(xdut.xcore.vrefb) v(xdut.xcore.vblb) v(out) v(vbl)
+print v(xdut.xcore.hold) v(xdut.xcore.pn) v(xdut.xcore.nr) v(xdut.xcore.ps) v(xdut.xcore.st) v(xdut.xcore.z) v(xdut.xcore.ft) v(xdut.xcore.vbn) v(ib_shp)
+print v(xdut.xcore.xamp1.n1) v(xdut.xcore.xamp1.x) v(xdut.xcore.xamp1.d1) v(xdut.xcore.xamp1.tail)
+print v(xdut.xcore.xamp2b.n1) v(xdut.xcore.xamp2b.x) v(xdut.xcore.xamp2b.d1) v(xdut.xcore.xamp2b.tail)
+print idda
+print @m.xdut.xcore.xmh.msky130_fd_pr__pfet_01v8[igd]
+print @m.xdut.xcore.xmh.msky130_fd_pr__pfet_01v8[igs]
+print @m.xdut.xcore.xmh.msky130_fd_pr__pfet_01v8[igb]
+print @m.xdut.xcore.xmh.msky130_fd_pr__pfet_01v8[isub]
+print @m.xdut.xcore.xmh.msky130_fd_pr__pfet_01v8[ibd]
+print @m.xdut.xcore.xmh.msky130_fd_pr__pfet_01v8[ibs]
+print @m.xdut.xcore.xmh.msky130_fd_pr__pfet_01v8[gm]
+print @m.xdut.xcore.xmh.msky130_fd_pr__pfet_01v8[gds]
+print @m.xdut.xcore.xs1.msky130_fd_pr__pfet_01v8[igd]
+print @m.xdut.xcore.xs1.msky130_fd_pr__pfet_01v8[igs]
+print @m.xdut.xcore.xs1.msky130_fd_pr__pfet_01v8[igb]
+print @m.xdut.xcore.xs1.msky130_fd_pr__pfet_01v8[isub]
+print @m.xdut.xcore.xs1.msky130_fd_pr__pfet_01v8[ibd]
+print @m.xdut.xcore.xs1.msky130_fd_pr__pfet_01v8[ibs]
+print @m.xdut.xcore.xs1.msky130_fd_pr__pfet_01v8[gm]
+print @m.xdut.xcore.xs1.msky130_fd_pr__pfet_01v8[gds]
+print @m.xdut.xcore.xsn2.msky130_fd_pr__nfet_01v8[igd]
+print @m.xdut.xcore.xsn2.msky130_fd_pr__nfet_01v8[igs]
+print @m.xdut.xcore.xsn2.msky130_fd_pr__nfet_01v8[igb]
+print @m.xdut.xcore.xsn2.msky130_fd_pr__nfet_01v8[isub]
+print @m.xdut.xcore.xsn2.msky130_fd_pr__nfet_01v8[ibd]
+print @m.xdut.xcore.xsn2.msky130_fd_pr__nfet_01v8[ibs]
+print @m.xdut.xcore.xsn2.msky130_fd_pr__nfet_01v8[gm]
+print @m.xdut.xcore.xsn2.msky130_fd_pr__nfet_01v8[gds]
+print @m.xdut.xcore.xpm.msky130_fd_pr__pfet_01v8[igd]
+print @m.xdut.xcore.xpm.msky130_fd_pr__pfet_01v8[igs]
+print @m.xdut.xcore.xpm.msky130_fd_pr__pfet_01v8[igb]
+print @m.xdut.xcore.xpm.msky130_fd_pr__pfet_01v8[isub]
+print @m.xdut.xcore.xpm.msky130_fd_pr__pfet_01v8[ibd]
+print @m.xdut.xcore.xpm.msky130_fd_pr__pfet_01v8[ibs]
+print @m.xdut.xcore.xpm.msky130_fd_pr__pfet_01v8[gm]
+print @m.xdut.xcore.xpm.msky130_fd_pr__pfet_01v8[gds]
+let i_xmh = @m.xdut.xcore.xmh.msky130_fd_pr__pfet_01v8[id]
+print i_xmh
+let i_xmk = @m.xdut.xcore.xmk.msky130_fd_pr__nfet_01v8[id]
+print i_xmk
+let i_xpt = @m.xdut.xcore.xpt.msky130_fd_pr__pfet_01v8[id]
+print i_xpt
+let i_xpf = @m.xdut.xcore.xpf.msky130_fd_pr__pfet_01v8[id]
+print i_xpf
+let i_xpn = @m.xdut.xcore.xpn.msky130_fd_pr__pfet_01v8[id]
+print i_xpn
+let i_xpr = @m.xdut.xcore.xpr.msky130_fd_pr__pfet_01v8[id]
+print i_xpr
+let i_xnref = @m.xdut.xcore.xnref.msky130_fd_pr__nfet_01v8[id]
+print i_xnref
+let i_xpm = @m.xdut.xcore.xpm.msky130_fd_pr__pfet_01v8[id]
+print i_xpm
+let i_xns = @m.xdut.xcore.xns.msky130_fd_pr__nfet_01v8[id]
+print i_xns
+let i_xs1 = @m.xdut.xcore.xs1.msky130_fd_pr__pfet_01v8[id]
+print i_xs1
+let i_xsn2 = @m.xdut.xcore.xsn2.msky130_fd_pr__nfet_01v8[id]
+print i_xsn2
+let i_xbt = @m.xdut.xcore.xbt.msky130_fd_pr__pfet_01v8_lvt[id]
+print i_xbt
+let i_xpx = @m.xdut.xcore.xpx.msky130_fd_pr__pfet_01v8[id]
+print i_xpx
+print v(xdut.xcore.pd) v(xdut.xcore.sd)
+let out_mv = (v(out) - v(vbl)) * 1000
+print out_mv
+echo "op_supply_ua = $&idda"
+.endc
+.end

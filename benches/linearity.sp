@@ -1,0 +1,31 @@
+ophwin linearity bench: shaper peaks for 1,000 to 12,000 e
+.include cells/ophwin_channel.spice
+.include benches/common/channel.inc
+.include benches/common/levels.inc
+
+.param electron = 1.602176634e-19
+.param width = 10n
+
+* one pulse every 20 us from 10 us, 1,000 e apart
+Iq1 VSSA IN PULSE(0 {1000*electron/width} 10u 1n 1n {width-1n} 1)
+Iq2 VSSA IN PULSE(0 {2000*electron/width} 30u 1n 1n {width-1n} 1)
+Iq3 VSSA IN PULSE(0 {3000*electron/width} 50u 1n 1n {width-1n} 1)
+Iq4 VSSA IN PULSE(0 {4000*electron/width} 70u 1n 1n {width-1n} 1)
+Iq5 VSSA IN PULSE(0 {5000*electron/width} 90u 1n 1n {width-1n} 1)
+Iq6 VSSA IN PULSE(0 {6000*electron/width} 110u 1n 1n {width-1n} 1)
+Iq7 VSSA IN PULSE(0 {7000*electron/width} 130u 1n 1n {width-1n} 1)
+Iq8 VSSA IN PULSE(0 {8000*electron/width} 150u 1n 1n {width-1n} 1)
+Iq9 VSSA IN PULSE(0 {9000*electron/width} 170u 1n 1n {width-1n} 1)
+Iq10 VSSA IN PULSE(0 {10000*electron/width} 190u 1n 1n {width-1n} 1)
+Iq11 VSSA IN PULSE(0 {11000*electron/width} 210u 1n 1n {width-1n} 1)
+Iq12 VSSA IN PULSE(0 {12000*electron/width} 230u 1n 1n {width-1n} 1)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(SHAPER_OUT)
+tran 5n 250u
+wrdata peaks.txt v(SHAPER_OUT)
+.endc
+.end

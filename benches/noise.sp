@@ -1,0 +1,30 @@
+ophwin noise bench: ENC with 3 pF and 1 nA, .noise through the shaper
+.include cells/ophwin_channel.spice
+.include benches/common/channel.inc
+.include benches/common/levels.inc
+
+.param electron = 1.602176634e-19
+.param width = 10n
+
+* shot noise of the 1 nA leakage: 2qI from a 2kT/(qI) resistor held at 27 C, AC-coupled so it carries no DC
+Rshot IN shot_ac 51.7Meg temp=27
+Cshot shot_ac VSSA 1
+
+* gain pulse of 9,000 e at 5 us; also the .noise input
+Isig VSSA IN PULSE(0 {9000*electron/width} 5u 1n 1n {width-1n} 1) AC 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(SHAPER_OUT)
+tran 5n 15u
+wrdata pulse.txt v(SHAPER_OUT)
+save all
+noise v(SHAPER_OUT) Isig dec 20 100 100Meg
+setplot noise2
+let onoise_v = onoise_total
+wrdata noise.txt onoise_v
+echo "onoise_v = $&onoise_v"
+.endc
+.end

@@ -1,0 +1,156 @@
+"""Figures from the files that the bench decks write in their run folder.
+
+Run as `python3 -m ophwin.post BENCH [FOLDER]`; the folder defaults to $SIGNOFF_DIR.
+Each figure is printed as `name = value`, and any missing or unreadable input fails.
+"""
+
+import os
+import re
+import sys
+
+import numpy as np
+
+from ophwin import measure
+
+BASELINE_VOLTS = 0.30
+CAL_CHARGE_E = 9000.0
+CAL_TIME = 5e-6
+
+
+def _calibration(table, output="v(shaper_out)"):
+    height, delay, level = measure.pulse_amplitude(
+        table["time"], table[output], CAL_TIME, 2e-6, 7e-6)
+    if height <= 0:
+        raise measure.MeasureError("the calibration pulse gave no positive peak")
+    return height / CAL_CHARGE_E, delay, level
+
+
+def noise(folder):
+    pulse = measure.read_table(os.path.join(folder, "pulse.txt"), ["time", "v(shaper_out)"])
+    total = measure.read_table(os.path.join(folder, "noise.txt"), ["onoise_v"])
+    gain, delay, _ = _calibration(pulse)
+    onoise = float(total["onoise_v"][0])
+    return {
+        "gain_uv_per_e": gain * 1e6,
+        "peaking_us": delay * 1e6,
+        "onoise_mv": onoise * 1e3,
+        "enc_e": measure.enc_electrons(onoise, gain),
+    }
+
+
+def linearity(folder, first=10e-6, spacing=20e-6, count=12, step_e=1000.0):
+    table = measure.read_table(os.path.join(folder, "peaks.txt"), ["time", "v(shaper_out)"])
+    charges = step_e * np.arange(1, count + 1)
+    heights = []
+    for k in range(count):
+        start = first + k * spacing
+        height, _, _ = measure.pulse_amplitude(
+            table["time"], table["v(shaper_out)"], start, 2e-6, 8e-6)
+        heights.append(height)
+    slope, _ = measure.best_line(charges, heights)
+    return {
+        "gain_uv_per_e": slope * 1e6,
+        "inl_pct": measure.nonlinearity_percent(charges, heights, charges[-1]),
+    }
+
+
+def ripple(folder, start=30e-6, stop=70e-6):
+    table = measure.read_table(
+        os.path.join(folder, "ripple.txt"), ["time", "v(shaper_out)", "v(disc_l)"])
+    gain, _, _ = _calibration(table)
+    t = table["time"]
+    level = measure.baseline(t, table["v(shaper_out)"], start - 5e-6, start)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasureError("the record does not cover the ripple")
+    shift = np.max(np.abs(table["v(shaper_out)"][inside] - level))
+    late = t >= start - 5e-6
+    return {
+        "shift_e": shift / gain,
+        "counts": measure.rising_edges(t[late], table["v(disc_l)"][late], 0.9),
+    }
+
+
+def dispersion(folder, ramp_start=20e-6):
+    names = ["time", "v(shaper_out)", "v(disc_l)", "v(disc_h)", "v(vthl)", "v(vthh)"]
+    table = measure.read_table(os.path.join(folder, "ramp.txt"), names)
+    gain, _, _ = _calibration(table)
+    figures = {"gain_uv_per_e": gain * 1e6}
+    for side, disc, threshold in (("low", "v(disc_l)", "v(vthl)"), ("high", "v(disc_h)", "v(vthh)")):
+        trip = measure.first_rise(table["time"], table[disc], 0.9, ramp_start)
+        level = measure.value_at(table["time"], table[threshold], trip)
+        figures[f"{side}_offset_e"] = (level - BASELINE_VOLTS) / gain
+    return figures
+
+
+def _logged(folder, pattern):
+    path = os.path.join(folder, "run.log")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {path}: {error}") from error
+    found = {}
+    for match in re.finditer(rf"^{pattern}\s*=\s*(\S+)\s*$", text, re.M):
+        try:
+            found[int(match.group(1))] = float(match.group(2))
+        except ValueError as error:
+            raise measure.MeasureError(f"unparsed line: {match.group(0)}") from error
+    return found
+
+
+def injector(folder, codes=16):
+    charges = _logged(folder, r"code_(\d+)_e")
+    missing = [code for code in range(codes) if code not in charges]
+    if missing:
+        raise measure.MeasureError(f"no charge logged for codes {missing}")
+    x = np.arange(codes, dtype=float)
+    y = np.array([charges[code] for code in range(codes)])
+    slope, _ = measure.best_line(x, y)
+    return {
+        "step_e": slope,
+        "inl_e": abs(measure.worst_deviation(x, y)),
+    }
+
+
+def startup(folder, ramp_start=0.0, tolerance=0.02):
+    table = measure.read_table(os.path.join(folder, "startup.txt"), ["time"])
+    outputs = [name for name in table if name != "time"]
+    if not outputs:
+        raise measure.MeasureError("startup.txt has no bias current column")
+    settle = {name: measure.settle_time(table["time"], table[name], ramp_start, tolerance)
+              for name in outputs}
+    return {"settle_us": max(settle.values()) * 1e6}
+
+
+BENCHES = {
+    "noise": noise,
+    "linearity": linearity,
+    "ripple": ripple,
+    "dispersion": dispersion,
+    "injector": injector,
+    "startup": startup,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in BENCHES:
+        print(f"usage: python3 -m ophwin.post {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("no run folder: give one or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[0]](folder)
+    except measure.MeasureError as error:
+        print(f"{argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

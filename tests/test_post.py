@@ -1,0 +1,130 @@
+import math
+
+import numpy as np
+import pytest
+
+from ophwin import measure, post
+
+TAU = 0.4e-6
+GAIN = 40e-6
+
+
+def shaped(t, start, height):
+    x = np.clip((t - start) / TAU, 0, None)
+    return height / (2 * math.exp(-2)) * x * x / 2 * np.exp(-x)
+
+
+def write(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_noise_gives_enc_gain_and_peaking(tmp_path):
+    t = np.linspace(0, 15e-6, 15001)
+    write(tmp_path / "pulse.txt", {"time": t, "v(shaper_out)": 0.3 + shaped(t, 5e-6, 9000 * GAIN)})
+    write(tmp_path / "noise.txt", {"onoise_v": np.array([7.2e-3])})
+    figures = post.noise(str(tmp_path))
+    assert figures["gain_uv_per_e"] == pytest.approx(40.0, rel=1e-3)
+    assert figures["peaking_us"] == pytest.approx(0.8, rel=1e-2)
+    assert figures["enc_e"] == pytest.approx(180.0, rel=1e-3)
+
+
+def test_noise_fails_without_its_noise_file(tmp_path):
+    t = np.linspace(0, 15e-6, 1501)
+    write(tmp_path / "pulse.txt", {"time": t, "v(shaper_out)": 0.3 + shaped(t, 5e-6, 0.36)})
+    with pytest.raises(measure.MeasureError):
+        post.noise(str(tmp_path))
+    assert post.main(["noise", str(tmp_path)]) == 1
+
+
+def test_noise_refuses_an_inverted_pulse(tmp_path):
+    t = np.linspace(0, 15e-6, 15001)
+    write(tmp_path / "pulse.txt", {"time": t, "v(shaper_out)": 0.3 - shaped(t, 5e-6, 0.36)})
+    write(tmp_path / "noise.txt", {"onoise_v": np.array([7.2e-3])})
+    with pytest.raises(measure.MeasureError):
+        post.noise(str(tmp_path))
+
+
+def peaks_record(compression):
+    t = np.linspace(0, 250e-6, 125001)
+    v = np.full_like(t, 0.3)
+    for k in range(12):
+        charge = 1000.0 * (k + 1)
+        height = GAIN * charge * (1 - compression * (charge / 12000.0) ** 2)
+        v += shaped(t, 10e-6 + k * 20e-6, height)
+    return {"time": t, "v(shaper_out)": v}
+
+
+def test_linearity_of_straight_and_bent_peaks(tmp_path):
+    write(tmp_path / "peaks.txt", peaks_record(0.0))
+    straight = post.linearity(str(tmp_path))
+    assert straight["inl_pct"] < 0.05
+    assert straight["gain_uv_per_e"] == pytest.approx(40.0, rel=1e-3)
+    write(tmp_path / "peaks.txt", peaks_record(0.05))
+    bent = post.linearity(str(tmp_path))
+    assert 0.5 < bent["inl_pct"] < 3.0
+
+
+def test_ripple_shift_and_counts(tmp_path):
+    t = np.linspace(0, 80e-6, 80001)
+    out = 0.3 + shaped(t, 5e-6, 9000 * GAIN)
+    ripple = np.where((t > 30e-6) & (t < 70e-6), 2e-3 * np.sign(np.sin(2 * np.pi * 1e6 * t)), 0.0)
+    disc = np.where((t > 40e-6) & (t < 40.5e-6), 1.8, 0.0) + np.where((t > 50e-6) & (t < 50.5e-6), 1.8, 0.0)
+    write(tmp_path / "ripple.txt", {"time": t, "v(shaper_out)": out + ripple, "v(disc_l)": disc})
+    figures = post.ripple(str(tmp_path))
+    assert figures["shift_e"] == pytest.approx(2e-3 / GAIN, rel=1e-2)
+    assert figures["counts"] == 2
+
+
+def test_dispersion_offsets_with_both_signs(tmp_path):
+    t = np.linspace(0, 125e-6, 12501)
+    out = 0.3 + shaped(t, 5e-6, 9000 * GAIN)
+    ramp = np.where(t < 20e-6, 1.5, 0.325 - 0.5e3 * (t - 20e-6))
+    low_trip = 0.3 + 40 * GAIN
+    high_trip = 0.3 - 60 * GAIN
+    write(tmp_path / "ramp.txt", {
+        "time": t,
+        "v(shaper_out)": out,
+        "v(disc_l)": np.where((t > 20e-6) & (ramp < low_trip), 1.8, 0.0),
+        "v(disc_h)": np.where((t > 20e-6) & (ramp < high_trip), 1.8, 0.0),
+        "v(vthl)": ramp,
+        "v(vthh)": ramp,
+    })
+    figures = post.dispersion(str(tmp_path))
+    assert figures["low_offset_e"] == pytest.approx(40, abs=2)
+    assert figures["high_offset_e"] == pytest.approx(-60, abs=2)
+
+
+def test_injector_line_and_missing_code(tmp_path):
+    codes = np.arange(16)
+    charges = 750.0 * codes + 5.0
+    charges[3] += 30.0
+    lines = [f"code_{code}_e = {charge}" for code, charge in zip(codes, charges)]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    figures = post.injector(str(tmp_path))
+    assert figures["step_e"] == pytest.approx(750.0, abs=1.0)
+    assert 25.0 < figures["inl_e"] < 31.0
+    (tmp_path / "run.log").write_text("\n".join(lines[:15]) + "\n")
+    with pytest.raises(measure.MeasureError):
+        post.injector(str(tmp_path))
+
+
+def test_startup_takes_the_slowest_output_in_either_column(tmp_path):
+    t = np.linspace(0, 100e-6, 10001)
+    fast = 10e-6 * (1 - np.exp(-t / 2e-6))
+    slow = 20e-6 * (1 - np.exp(-t / 6e-6))
+    expected = 6e-6 * math.log(50) * 1e6
+    write(tmp_path / "startup.txt", {"time": t, "i(a)": fast, "i(b)": slow})
+    assert post.startup(str(tmp_path))["settle_us"] == pytest.approx(expected, rel=1e-2)
+    write(tmp_path / "startup.txt", {"time": t, "i(a)": slow, "i(b)": fast})
+    assert post.startup(str(tmp_path))["settle_us"] == pytest.approx(expected, rel=1e-2)
+
+
+def test_main_refuses_an_unknown_bench_and_no_folder(monkeypatch):
+    assert post.main(["nothing"]) == 2
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["noise"]) == 2
