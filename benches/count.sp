@@ -1,6 +1,10 @@
 ophwin count bench: 20 pulses alternating 8,450 and 9,540 e at 200 kHz
 .include cells/ophwin_channel.spice
-.include benches/common/channel.inc
+.include benches/common/fixture.inc
+
+xch IN VTHL VTHH VBL CODE3 CODE2 CODE1 CODE0 STROBE VCAL DISC_L DISC_H SHAPER_OUT
++ VDDP VDDA VSSA ophwin_channel
+
 .include benches/common/counters.inc
 
 .param q_cal = 9000

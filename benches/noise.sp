@@ -1,6 +1,10 @@
 ophwin noise bench: ENC with 3 pF and 1 nA, .noise through the shaper
 .include cells/ophwin_channel.spice
-.include benches/common/channel.inc
+.include benches/common/fixture.inc
+
+xch IN VTHL VTHH VBL CODE3 CODE2 CODE1 CODE0 STROBE VCAL DISC_L DISC_H SHAPER_OUT
++ VDDP VDDA VSSA ophwin_channel
+
 .include benches/common/levels.inc
 
 .param electron = 1.602176634e-19

@@ -1,6 +1,9 @@
 ophwin ripple bench: 20 mV pp, 1 MHz on the shaper-and-discriminator rail
 .include cells/ophwin_channel.spice
-.include benches/common/channel.inc
+.include benches/common/fixture.inc
+
+xch IN VTHL VTHH VBL CODE3 CODE2 CODE1 CODE0 STROBE VCAL DISC_L DISC_H SHAPER_OUT
++ VDDP VDDA VSSA ophwin_channel
 
 .param electron = 1.602176634e-19
 .param width = 10n

@@ -125,7 +125,8 @@ XNR nr nr VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.4 L=4 nf=1 ad=0.41 as=0.41 pd=3.
 * A MOS capacitor here would leak about 1 pA of gate current, which is 1% of
 * the slow branch current, so the hold capacitor is MIM.
 XCH hold VDDA sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
-XMH SUM hold VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMH1 mh hold VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMH2 SUM hold mh VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Standing sink at SUM, so the holder can also take current out of the node
 * when the strip leakage is near zero.
@@ -134,11 +135,14 @@ XMK SUM nr VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd
 * slow branch: 100 pA transconductor into the hold node
 XNS ps nr VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPS ps ps VDDA VDDA sky130_fd_pr__pfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPT st ps VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPT1 pt ps VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPT2 st ps pt VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS1 hold SENSE st VDDA sky130_fd_pr__pfet_01v8 W=4 L=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XS2 sd VBL st VDDA sky130_fd_pr__pfet_01v8 W=4 L=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSN1 sd sd VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSN2 hold sd VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN1A sd sd sn1 VSSA sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN1B sn1 sd VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN2A hold sd sn2 VSSA sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN2B sn2 sd VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Fast restore. The pair steers its 70 nA tail, and only the part of the
 * sense current above 4/7 of the tail (the sense gate 10 mV below VBL)

@@ -107,10 +107,11 @@ def injector(folder, codes=16):
     x = np.arange(codes, dtype=float)
     y = np.array([charges[code] for code in range(codes)])
     slope, _ = measure.best_line(x, y)
-    return {
-        "step_e": slope,
-        "inl_e": abs(measure.worst_deviation(x, y)),
-    }
+    figures = {"step_e": slope, "inl_e": abs(measure.worst_deviation(x, y))}
+    falls = _logged(folder, r"fall_(\d+)_e")
+    if falls:
+        figures["fall_charge_e"] = max(falls.values(), key=abs)
+    return figures
 
 
 def startup(folder, ramp_start=0.0, tolerance=0.02):

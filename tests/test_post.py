@@ -108,6 +108,15 @@ def test_injector_line_and_missing_code(tmp_path):
     figures = post.injector(str(tmp_path))
     assert figures["step_e"] == pytest.approx(750.0, abs=1.0)
     assert 25.0 < figures["inl_e"] < 31.0
+    assert "fall_charge_e" not in figures
+    falls = ["fall_0_e = 3.0", "fall_1_e = -12.0", "fall_2_e = 8.0"]
+    (tmp_path / "run.log").write_text("\n".join(lines + falls) + "\n")
+    assert post.injector(str(tmp_path))["fall_charge_e"] == pytest.approx(-12.0)
+    (tmp_path / "run.log").write_text("\n".join(lines + falls[::-1]) + "\n")
+    assert post.injector(str(tmp_path))["fall_charge_e"] == pytest.approx(-12.0)
+    (tmp_path / "run.log").write_text("\n".join(lines + ["fall_3_e = 1.2.3"]) + "\n")
+    with pytest.raises(measure.MeasureError):
+        post.injector(str(tmp_path))
     (tmp_path / "run.log").write_text("\n".join(lines[:15]) + "\n")
     with pytest.raises(measure.MeasureError):
         post.injector(str(tmp_path))

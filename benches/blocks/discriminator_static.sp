@@ -20,10 +20,18 @@ print v(xdisc.cs) v(xdisc.da) v(xdisc.db) v(xdisc.xa) v(xdisc.xb) v(xdisc.oc) v(
 print i(vdda)
 dc vin 0.6516 0.6716 0.0005
 let vdiff = v(xdisc.db) - v(xdisc.da)
-let slope = deriv(vdiff)
-let gain = slope[20]
+let slope = (vdiff[14] - vdiff[6])/0.004
+let gain = slope
 print gain
 set gain_value = $&gain
+
+* gain at the top of the input range, VBL + 0.48 V
+alter vth dc = 0.78
+dc vin 0.77 0.79 0.0005
+let vdiff_top = v(xdisc.db) - v(xdisc.da)
+let gain_top = (vdiff_top[14] - vdiff_top[6])/0.004
+print gain_top
+alter vth dc = 0.6616
 
 * hysteresis and offset from a slow triangle, 0.2 mV/us
 alter vin pwl = [ 0 0.6516 100u 0.6716 200u 0.6516 ]

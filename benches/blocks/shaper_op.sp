@@ -27,43 +27,11 @@ print v(xdut.xcore.hold) v(xdut.xcore.pn) v(xdut.xcore.nr) v(xdut.xcore.ps) v(xd
 print v(xdut.xcore.xamp1.n1) v(xdut.xcore.xamp1.x) v(xdut.xcore.xamp1.d1) v(xdut.xcore.xamp1.tail)
 print v(xdut.xcore.xamp2b.n1) v(xdut.xcore.xamp2b.x) v(xdut.xcore.xamp2b.d1) v(xdut.xcore.xamp2b.tail)
 print idda
-print @m.xdut.xcore.xmh.msky130_fd_pr__pfet_01v8[igd]
-print @m.xdut.xcore.xmh.msky130_fd_pr__pfet_01v8[igs]
-print @m.xdut.xcore.xmh.msky130_fd_pr__pfet_01v8[igb]
-print @m.xdut.xcore.xmh.msky130_fd_pr__pfet_01v8[isub]
-print @m.xdut.xcore.xmh.msky130_fd_pr__pfet_01v8[ibd]
-print @m.xdut.xcore.xmh.msky130_fd_pr__pfet_01v8[ibs]
-print @m.xdut.xcore.xmh.msky130_fd_pr__pfet_01v8[gm]
-print @m.xdut.xcore.xmh.msky130_fd_pr__pfet_01v8[gds]
-print @m.xdut.xcore.xs1.msky130_fd_pr__pfet_01v8[igd]
-print @m.xdut.xcore.xs1.msky130_fd_pr__pfet_01v8[igs]
-print @m.xdut.xcore.xs1.msky130_fd_pr__pfet_01v8[igb]
-print @m.xdut.xcore.xs1.msky130_fd_pr__pfet_01v8[isub]
-print @m.xdut.xcore.xs1.msky130_fd_pr__pfet_01v8[ibd]
-print @m.xdut.xcore.xs1.msky130_fd_pr__pfet_01v8[ibs]
-print @m.xdut.xcore.xs1.msky130_fd_pr__pfet_01v8[gm]
-print @m.xdut.xcore.xs1.msky130_fd_pr__pfet_01v8[gds]
-print @m.xdut.xcore.xsn2.msky130_fd_pr__nfet_01v8[igd]
-print @m.xdut.xcore.xsn2.msky130_fd_pr__nfet_01v8[igs]
-print @m.xdut.xcore.xsn2.msky130_fd_pr__nfet_01v8[igb]
-print @m.xdut.xcore.xsn2.msky130_fd_pr__nfet_01v8[isub]
-print @m.xdut.xcore.xsn2.msky130_fd_pr__nfet_01v8[ibd]
-print @m.xdut.xcore.xsn2.msky130_fd_pr__nfet_01v8[ibs]
-print @m.xdut.xcore.xsn2.msky130_fd_pr__nfet_01v8[gm]
-print @m.xdut.xcore.xsn2.msky130_fd_pr__nfet_01v8[gds]
-print @m.xdut.xcore.xpm.msky130_fd_pr__pfet_01v8[igd]
-print @m.xdut.xcore.xpm.msky130_fd_pr__pfet_01v8[igs]
-print @m.xdut.xcore.xpm.msky130_fd_pr__pfet_01v8[igb]
-print @m.xdut.xcore.xpm.msky130_fd_pr__pfet_01v8[isub]
-print @m.xdut.xcore.xpm.msky130_fd_pr__pfet_01v8[ibd]
-print @m.xdut.xcore.xpm.msky130_fd_pr__pfet_01v8[ibs]
-print @m.xdut.xcore.xpm.msky130_fd_pr__pfet_01v8[gm]
-print @m.xdut.xcore.xpm.msky130_fd_pr__pfet_01v8[gds]
-let i_xmh = @m.xdut.xcore.xmh.msky130_fd_pr__pfet_01v8[id]
+let i_xmh = @m.xdut.xcore.xmh2.msky130_fd_pr__pfet_01v8[id]
 print i_xmh
 let i_xmk = @m.xdut.xcore.xmk.msky130_fd_pr__nfet_01v8[id]
 print i_xmk
-let i_xpt = @m.xdut.xcore.xpt.msky130_fd_pr__pfet_01v8[id]
+let i_xpt = @m.xdut.xcore.xpt2.msky130_fd_pr__pfet_01v8[id]
 print i_xpt
 let i_xpf = @m.xdut.xcore.xpf.msky130_fd_pr__pfet_01v8[id]
 print i_xpf
@@ -79,11 +47,13 @@ let i_xns = @m.xdut.xcore.xns.msky130_fd_pr__nfet_01v8[id]
 print i_xns
 let i_xs1 = @m.xdut.xcore.xs1.msky130_fd_pr__pfet_01v8[id]
 print i_xs1
-let i_xsn2 = @m.xdut.xcore.xsn2.msky130_fd_pr__nfet_01v8[id]
+let i_xsn2 = @m.xdut.xcore.xsn2a.msky130_fd_pr__nfet_01v8[id]
 print i_xsn2
 let i_xbt = @m.xdut.xcore.xbt.msky130_fd_pr__pfet_01v8_lvt[id]
 print i_xbt
 let i_xpx = @m.xdut.xcore.xpx.msky130_fd_pr__pfet_01v8[id]
+let gm_mh = @m.xdut.xcore.xmh1.msky130_fd_pr__pfet_01v8[gm]
+print gm_mh
 print i_xpx
 print v(xdut.xcore.pd) v(xdut.xcore.sd)
 let out_mv = (v(out) - v(vbl)) * 1000

@@ -1,6 +1,4 @@
-* channel under test with its strip, tester lines and loads
-xch IN VTHL VTHH VBL CODE3 CODE2 CODE1 CODE0 STROBE VCAL DISC_L DISC_H SHAPER_OUT
-+ VDDP VDDA VSSA ophwin_channel
+* strip, tester lines and loads around the channel
 
 * rails from their regulators
 Rddp vddp_src VDDP 0.5
