@@ -39,7 +39,11 @@ let tmag = mag(t)
 let tph = 180/pi*cph(t)
 meas ac f_cross when tmag=1 fall=1
 meas ac ph_cross find tph at=f_cross
-let preamp_pm_deg = 180 + ph_cross
+let ph_wrapped = ph_cross
+if ph_wrapped > 0
+  let ph_wrapped = ph_wrapped - 360
+end
+let preamp_pm_deg = 180 + ph_wrapped
 let f_cross_mhz = f_cross/1e6
 let aol = mag(v(xol.out))
 meas ac aol_1k find aol at=1k

@@ -1,0 +1,45 @@
+* ophwin injector: charge of every code into a held preamplifier input
+.param code=15
+.param b0={code - 2*floor(code/2)}
+.param b1={floor(code/2) - 2*floor(code/4)}
+.param b2={floor(code/4) - 2*floor(code/8)}
+.param b3={floor(code/8)}
+
+xinj CODE3 CODE2 CODE1 CODE0 STROBE OUT VCAL IB VDDA 0 ophwin_injector
+vdda VDDA 0 {vdd}
+ib IB 0 10u
+
+* preamplifier input held at its operating point
+vout OUT 0 1.2
+
+* logic drivers, 1 ns edges through 50 ohm
+vc0 C0S 0 pwl(0 0 0.5u 0 0.501u {b0*vdd_dig})
+vc1 C1S 0 pwl(0 0 0.5u 0 0.501u {b1*vdd_dig})
+vc2 C2S 0 pwl(0 0 0.5u 0 0.501u {b2*vdd_dig})
+vc3 C3S 0 pwl(0 0 0.5u 0 0.501u {b3*vdd_dig})
+vstb STBS 0 pulse(0 {vdd_dig} 2u 1n 1n 10u 1)
+rc0 C0S CODE0 50
+rc1 C1S CODE1 50
+rc2 C2S CODE2 50
+rc3 C3S CODE3 50
+rstb STBS STROBE 50
+
+.control
+set num_threads=1
+save vout#branch xinj.plate vcal
+let charge_e = vector(16)
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code = $c
+  reset
+  tran 2n 15u
+  meas tran q_rise integ vout#branch from=1.5u to=11.9u
+  meas tran q_fall integ vout#branch from=12u to=14u
+  meas tran vplate find v(xinj.plate) at=11.9u
+  meas tran vcal_v find v(vcal) at=11.9u
+  let q_e = -q_rise/1.602e-19
+  let qf_e = -q_fall/1.602e-19
+  echo code $c charge $&q_e e falling $&qf_e e plate $&vplate
+  let tran1.charge_e[$c] = q_e
+end
+.endc
+.end
