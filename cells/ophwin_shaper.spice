@@ -69,15 +69,15 @@ XR2AF6 r2af5 r2af6 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
 XR2AF7 r2af6 r2af7 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
 XR2AF8 r2af7 out2a VSSA sky130_fd_pr__res_high_po w=0.35 l=100
 XC2A N2A out2a sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62
-xamp2a VIN_REP G2A out2a vbn IB_SHP VDDA VSSA ophwin_shaper_amp k1=1 k2=1 cc=15.8 rz=20
+xamp2a VIN_REP G2A out2a vbn IB_SHP VDDA VSSA ophwin_shaper_amp k1=2 k2=1 cc=15.8 rz=20
 Cwire_out2a out2a VSSA 10f
 
 * baseline follower for the stage 2b reference divider
-XBT bt IB_SHP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBT bt IB_SHP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XB1 bd1 VBL bt bt sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XB2 vblb vblb bt bt sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XBN1 bd1 bd1 VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XBN2 vblb bd1 VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBN1 bd1 bd1 VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBN2 vblb bd1 VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reference divider, VIN_REP - (VIN_REP - VBL) / 5.3, with the same 1 : 4.3 ratio as stage 2b
 XRDT1 VIN_REP rdt1 VSSA sky130_fd_pr__res_high_po w=0.35 l=93
@@ -113,7 +113,7 @@ XR2BF6 r2bf5 r2bf6 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
 XR2BF7 r2bf6 r2bf7 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
 XR2BF8 r2bf7 OUT VSSA sky130_fd_pr__res_high_po w=0.35 l=100
 XC2B N2B OUT sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62
-xamp2b vrefb G2B OUT vbn IB_SHP VDDA VSSA ophwin_shaper_amp k1=1 k2=2 cc=22.2 rz=10
+xamp2b vrefb G2B OUT vbn IB_SHP VDDA VSSA ophwin_shaper_amp k1=2 k2=2 cc=22.2 rz=10
 
 * holder bias: a 100 nA pMOS line and a 70 nA nMOS line
 XNN pn vbn VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -153,7 +153,7 @@ XF2 VSSA VBL ft VDDA sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.5
 XNREF z nr VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.8 L=4 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
 XND z z VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNM pd z VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPD pd pd VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPD pd pd VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPM hold pd VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Keep pd at VDDA while the branch is idle. Without this bleed the mirror

@@ -171,3 +171,34 @@ def settle_time(t, v, start, tolerance):
     if t[-1] - t[last + 1] < 0.1 * (t[-1] - t[0]):
         raise MeasureError("the record ends before the value has settled for a tenth of it")
     return float(max(t[last + 1] - start, 0.0))
+
+
+def phase_margins(frequency, magnitude, phase_deg):
+    """Crossover frequency and phase margin at every downward unity crossing.
+
+    The loop gain is taken as -v(return)/v(inject), so a loop with negative feedback
+    starts near 0 deg and its phase margin is 180 deg plus the phase at crossover.
+    """
+    f = np.asarray(frequency, dtype=float)
+    m = np.asarray(magnitude, dtype=float)
+    p = np.asarray(phase_deg, dtype=float)
+    if not (f.shape == m.shape == p.shape) or f.size < 2:
+        raise MeasureError("frequency, magnitude and phase differ in length or are too short")
+    if np.any(np.diff(f) <= 0) or np.any(f <= 0):
+        raise MeasureError("frequency is not rising and positive")
+    p = p - 360.0 * np.round(p[0] / 360.0)
+    crossings = np.nonzero((m[:-1] >= 1.0) & (m[1:] < 1.0))[0]
+    if crossings.size == 0:
+        raise MeasureError("the loop gain never falls through unity")
+    found = []
+    for k in crossings:
+        fraction = math.log(m[k]) / (math.log(m[k]) - math.log(m[k + 1]))
+        crossing = math.exp(math.log(f[k]) + fraction * (math.log(f[k + 1]) - math.log(f[k])))
+        phase = p[k] + fraction * (p[k + 1] - p[k])
+        found.append((crossing, 180.0 + phase))
+    return found
+
+
+def worst_phase_margin(frequency, magnitude, phase_deg):
+    """The smallest phase margin over the unity crossings, with its frequency."""
+    return min(phase_margins(frequency, magnitude, phase_deg), key=lambda item: item[1])

@@ -133,3 +133,42 @@ def test_settle_time_from_either_side():
     assert measure.settle_time(t, rising, 10e-6, 0.02) == pytest.approx(expected - 10e-6, rel=2e-2)
     with pytest.raises(measure.MeasureError):
         measure.settle_time(t, np.where(t < t[-1], 1.0, 2.0), 0, 0.02)
+
+
+def two_pole_loop(frequency, gain, first, second):
+    s = 2j * np.pi * frequency
+    loop = gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+    return np.abs(loop), np.degrees(np.unwrap(np.angle(loop)))
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    f = np.logspace(0, 9, 2000)
+    magnitude, phase = two_pole_loop(f, 1000.0, 1e3, 1e6)
+    crossing, margin = measure.worst_phase_margin(f, magnitude, phase)
+    # analytic: |L| = 1 near 0.786 MHz, margin = 180 - atan(fc/1k) - atan(fc/1M)
+    fc = 786151.0
+    expected = 180 - math.degrees(math.atan(fc / 1e3)) - math.degrees(math.atan(fc / 1e6))
+    assert crossing == pytest.approx(fc, rel=1e-2)
+    assert margin == pytest.approx(expected, abs=0.5)
+
+
+def test_phase_margin_ignores_a_full_turn_of_offset():
+    f = np.logspace(0, 9, 2000)
+    magnitude, phase = two_pole_loop(f, 1000.0, 1e3, 1e6)
+    assert measure.worst_phase_margin(f, magnitude, phase + 360)[1] == pytest.approx(
+        measure.worst_phase_margin(f, magnitude, phase)[1])
+
+
+def test_worst_of_two_crossings_in_either_order():
+    f = np.array([1.0, 2.0, 3.0, 4.0, 5.0, 6.0])
+    magnitude = np.array([2.0, 0.5, 2.0, 0.5, 0.2, 0.1])
+    phase_a = np.array([0.0, -100.0, -100.0, -150.0, -160.0, -170.0])
+    phase_b = np.array([0.0, -150.0, -150.0, -100.0, -160.0, -170.0])
+    assert measure.worst_phase_margin(f, magnitude, phase_a) == pytest.approx((math.sqrt(12), 55.0))
+    assert measure.worst_phase_margin(f, magnitude, phase_b) == pytest.approx((math.sqrt(2), 55.0))
+
+
+def test_phase_margin_needs_a_crossing():
+    f = np.logspace(0, 3, 10)
+    with pytest.raises(measure.MeasureError):
+        measure.worst_phase_margin(f, np.full(10, 0.5), np.zeros(10))

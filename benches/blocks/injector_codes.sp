@@ -36,6 +36,11 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas tran q_fall integ vout#branch from=12u to=14u
   meas tran vplate find v(xinj.plate) at=11.9u
   meas tran vcal_v find v(vcal) at=11.9u
+  meas tran vp1 find v(xinj.plate) at=12.05u
+  meas tran vp2 find v(xinj.plate) at=14u
+  let jump_mv = (vp1 - vplate)*1000
+  let slope_mv_us = (vp2 - vp1)*1000/1.95
+  echo code $c jump $&jump_mv mV slope $&slope_mv_us mV/us
   let q_e = -q_rise/1.602e-19
   let qf_e = -q_fall/1.602e-19
   echo code $c charge $&q_e e falling $&qf_e e plate $&vplate

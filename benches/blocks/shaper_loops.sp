@@ -1,6 +1,7 @@
 * ophwin_shaper loop gains: each amplifier and the holder, opened at a gate
 .param leak = 20n
 .param below = 0
+.param s1 = 0 s2a = 0 s2b = 0 sh = 0
 
 * preamplifier stand-in
 vpre pre 0 0
@@ -17,30 +18,30 @@ vdda vdda 0 {vdd}
 ibias ib_shp 0 10u
 cload out 0 1.5p
 
-* Each loop is closed for DC through 1 GH and driven for AC through 1 F at
-* the amplifier gate. Only the loop named by the switch voltages is opened.
+* The loop under test is closed for DC through 1 GH and driven for AC
+* through 1 F at its gate. The other loops stay closed (1 nH, 1e-30 F).
 xdut sum g1 n2a g2a n2b g2b sense vin_rep vbl out ib_shp vdda 0 ophwin_shaper_core
-l1 sum g1 1e9
-c1 g1 inj1 1
+l1 sum g1 {1e-9 + s1*1e9}
+c1 g1 inj1 {1e-30 + s1}
 v1 inj1 0 dc 0 ac {s1}
-l2a n2a g2a 1e9
-c2a g2a inj2a 1
+l2a n2a g2a {1e-9 + s2a*1e9}
+c2a g2a inj2a {1e-30 + s2a}
 v2a inj2a 0 dc 0 ac {s2a}
-l2b n2b g2b 1e9
-c2b g2b inj2b 1
+l2b n2b g2b {1e-9 + s2b*1e9}
+c2b g2b inj2b {1e-30 + s2b}
 v2b inj2b 0 dc 0 ac {s2b}
-lh out sense 1e9
-ch sense injh 1
+lh out sense {1e-9 + sh*1e9}
+ch sense injh {1e-30 + sh}
 vh injh 0 dc 0 ac {sh}
-.param s1 = 0 s2a = 0 s2b = 0 sh = 0
 
 * An unpowered copy of the cell, because the netlist is supplied only to
 * decks that instantiate ophwin_shaper by name.
 xidle 0 0 0 0 0 0 0 ophwin_shaper
 
 * DC servo that parks OUT a set distance below VBL, open for AC
-eservo es 0 vol = '0.6 + 100 * (v(vbl) - below - v(out))'
+eservo es 0 vol = '0.6 + 1000 * (v(vbl) - below - v(out))'
 lservo es xdut.hold 1e9
+rservo es 0 1e12
 
 .control
 set num_threads=1
@@ -64,6 +65,29 @@ foreach loop 1 2a 2b
   let fck = fc_{$loop}/1e3
   echo "pm_stage{$loop}_deg = $&pm"
   echo "fc_stage{$loop}_khz = $&fck"
+end
+
+* holder loop at rest and parked below VBL
+alterparam s1 = 0
+alterparam s2a = 0
+alterparam s2b = 0
+alterparam sh = 1
+foreach mv 0 10 20
+  alterparam below = $mv/1000
+  reset
+  ac dec 20 10 10meg
+  let t = -v(out)/v(sense)
+  let tdb = db(t)
+  let tph = cph(t)*180/pi
+  print tdb[0] tdb[20] tdb[40] tdb[60] tdb[80] tdb[100] tph[0] tph[20] tph[40] tph[60]
+  meas ac fch_{$mv} when tdb=0 fall=1
+  meas ac phh_{$mv} find tph at=fch_{$mv}
+  let pm = 180 + phh_{$mv}
+  let fck = fch_{$mv}/1e3
+  let park = (v(out)[0] - v(vbl)[0])*1000
+  echo "pm_holder_{$mv}mv_deg = $&pm"
+  echo "fc_holder_{$mv}mv_khz = $&fck"
+  echo "park_{$mv}mv = $&park"
 end
 .endc
 .end
