@@ -162,8 +162,8 @@ def test_phase_margin_ignores_a_full_turn_of_offset():
 def test_worst_of_two_crossings_in_either_order():
     f = np.array([1.0, 2.0, 3.0, 4.0, 5.0, 6.0])
     magnitude = np.array([2.0, 0.5, 2.0, 0.5, 0.2, 0.1])
-    phase_a = np.array([0.0, -100.0, -100.0, -150.0, -160.0, -170.0])
-    phase_b = np.array([0.0, -150.0, -150.0, -100.0, -160.0, -170.0])
+    phase_a = np.array([-110.0, -110.0, -125.0, -125.0, -160.0, -170.0])
+    phase_b = np.array([-125.0, -125.0, -110.0, -110.0, -160.0, -170.0])
     assert measure.worst_phase_margin(f, magnitude, phase_a) == pytest.approx((math.sqrt(12), 55.0))
     assert measure.worst_phase_margin(f, magnitude, phase_b) == pytest.approx((math.sqrt(2), 55.0))
 
