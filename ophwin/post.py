@@ -124,6 +124,24 @@ def startup(folder, ramp_start=0.0, tolerance=0.02):
     return {"settle_us": max(settle.values()) * 1e6}
 
 
+SHAPER_LOOPS = ("stage1", "stage2a", "stage2b", "holder", "holder_below_10", "holder_below_20")
+
+
+def stability(folder):
+    figures = {}
+    margins = {}
+    for loop in ("preamp",) + SHAPER_LOOPS:
+        table = measure.read_table(
+            os.path.join(folder, f"loop_{loop}.txt"), ["frequency", "loop_mag", "loop_phase"])
+        crossing, margin = measure.worst_phase_margin(
+            table["frequency"], table["loop_mag"], table["loop_phase"])
+        margins[loop] = margin
+        figures[f"{loop}_crossover_khz"] = crossing / 1e3
+        figures[f"{loop}_pm_deg"] = margin
+    figures["shaper_pm_deg"] = min(margins[loop] for loop in SHAPER_LOOPS)
+    return figures
+
+
 BENCHES = {
     "noise": noise,
     "linearity": linearity,
@@ -131,6 +149,7 @@ BENCHES = {
     "dispersion": dispersion,
     "injector": injector,
     "startup": startup,
+    "stability": stability,
 }
 
 

@@ -137,3 +137,21 @@ def test_main_refuses_an_unknown_bench_and_no_folder(monkeypatch):
     assert post.main(["nothing"]) == 2
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert post.main(["noise"]) == 2
+
+
+@pytest.mark.parametrize("worst_first", [False, True])
+def test_stability_takes_the_worst_shaper_loop(tmp_path, worst_first):
+    f = np.logspace(0, 9, 400)
+    shaper = ["stage1", "stage2a", "stage2b", "holder", "holder_below_10", "holder_below_20"]
+    order = ["preamp"] + (shaper[::-1] if worst_first else shaper)
+    for index, loop in enumerate(order):
+        phase = np.full_like(f, -100.0 - 5 * index)
+        magnitude = 1e3 / f * 10 ** (index % 3)
+        write(tmp_path / f"loop_{loop}.txt", {"frequency": f, "loop_mag": magnitude, "loop_phase": phase})
+    figures = post.stability(str(tmp_path))
+    assert figures["preamp_pm_deg"] == pytest.approx(80.0)
+    assert figures["shaper_pm_deg"] == pytest.approx(50.0)
+    assert figures[f"{order[1]}_crossover_khz"] == pytest.approx(10.0, rel=2e-2)
+    (tmp_path / "loop_holder_below_20.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        post.stability(str(tmp_path))

@@ -10,7 +10,12 @@ vdda VDDA 0 {vdd}
 ib IB 0 10u
 
 * preamplifier input held at its operating point
+* Its current is integrated on 1 fF by the simulator itself, so QN reads 1 V per fC. Integrating
+* the saved current afterwards was off by up to 100 e because of trapezoidal ringing.
 vout OUT 0 1.2
+fq 0 QN vout 1
+cq QN 0 1f
+rq QN 0 1e15
 
 * logic drivers, 1 ns edges through 50 ohm
 vc0 C0S 0 pwl(0 0 0.5u 0 0.501u {b0*vdd_dig})
@@ -26,14 +31,17 @@ rstb STBS STROBE 50
 
 .control
 set num_threads=1
-save vout#branch xinj.plate vcal
+save qn xinj.plate vcal
 let charge_e = vector(16)
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $c
   reset
   tran 2n 15u
-  meas tran q_rise integ vout#branch from=1.5u to=11.9u
-  meas tran q_fall integ vout#branch from=12u to=14u
+  meas tran qa find v(qn) at=1.5u
+  meas tran qb find v(qn) at=11.9u
+  meas tran qc find v(qn) at=14u
+  let q_rise = (qb - qa)*1e-15
+  let q_fall = (qc - qb)*1e-15
   meas tran vplate find v(xinj.plate) at=11.9u
   meas tran vcal_v find v(vcal) at=11.9u
   meas tran vp1 find v(xinj.plate) at=12.05u
@@ -41,8 +49,8 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let jump_mv = (vp1 - vplate)*1000
   let slope_mv_us = (vp2 - vp1)*1000/1.95
   echo code $c jump $&jump_mv mV slope $&slope_mv_us mV/us
-  let q_e = -q_rise/1.602e-19
-  let qf_e = -q_fall/1.602e-19
+  let q_e = q_rise/1.602e-19
+  let qf_e = q_fall/1.602e-19
   echo code $c charge $&q_e e falling $&qf_e e plate $&vplate
   let tran1.charge_e[$c] = q_e
 end
