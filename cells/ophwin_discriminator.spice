@@ -3,44 +3,54 @@
 .subckt ophwin_discriminator IN VTH OUT IB VDDA VSSA
 
 * bias mirror, 10 uA from the bias block
-XMB IB IB VDDA VDDA sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2 ad=2.9 as=5.8 pd=21.2 ps=42.3
-XMT CS IB VDDA VDDA sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=5.8 as=8.7 pd=42.3 ps=63.5
-XMTC CT IB VDDA VDDA sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2 ad=2.9 as=5.8 pd=21.2 ps=42.3
+* diode W/L 20 keeps IB near 0.6 V, tail 2x for the 20 uA stage, 1x for the comparator
+XMBIAS IB IB VDDA VDDA sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMTAIL TAIL IB VDDA VDDA sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMCTAIL CTAIL IB VDDA VDDA sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * threshold stage, gain 4
-* The pair is lvt with its well on CS: a plain pfet_01v8 needs a VSG near 1 V, which leaves no
+* The pair is lvt with its well on TAIL. A plain pfet_01v8 needs a VSG near 1 V, which leaves no
 * room for the tail at IN = 0.78 V and VDDA = 1.71 V. 80 um2 a device gives 1.5 mV sigma.
-XMA DA IN CS CS sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=4 ad=5.8 as=8.7 pd=42.3 ps=63.5
-XMB2 DB VTH CS CS sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=4 ad=5.8 as=8.7 pd=42.3 ps=63.5
-XRA DA NC VSSA sky130_fd_pr__res_high_po w=1 l=110
-XRB DB NC VSSA sky130_fd_pr__res_high_po w=1 l=110
-* The shared resistor carries the constant tail current, so it lifts the common mode of DA and DB
-* for the comparator without touching the differential gain.
-XRC NC VSSA VSSA sky130_fd_pr__res_high_po w=1 l=8
+XMIN DIN IN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMREF DREF VTH TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* comparator, cross-coupled loads at half the diode size for extra gain
-XMCA XA DA CT CT sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMCB XB DB CT CT sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMDA XA XA VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDB XB XB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMXA XA XB VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMXB XB XA VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* loads, 36 kohm for gm x R = 4 at 10 uA a side
+* Since the bias current goes as 1/R, the gain follows a resistor ratio and not the poly corner.
+XRIN DIN SHIFT VSSA sky130_fd_pr__res_high_po w=1 l=110
+XRREF DREF SHIFT VSSA sky130_fd_pr__res_high_po w=1 l=110
 
-* hysteresis
-* About 60 nA (1/170 of IB) is steered into the load on the winning side. That moves DB - DA by
-* 2 mV each way, and because the bias current goes as 1/R the step tracks the load resistors.
-XMH HS IB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=8.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMHA DA OUT HS VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMHB DB OC HS VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* common-mode lift, 2.9 kohm
+* It carries the constant tail current, so it raises DIN and DREF by 60 mV for the comparator
+* without touching the differential gain.
+XRSHIFT SHIFT VSSA VSSA sky130_fd_pr__res_high_po w=1 l=8
 
-* output stage
-XMOA YA XB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMOB OC XA VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPA YA YA VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPB OC YA VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* comparator pair, lvt for headroom with its gates near 0.4 V
+XMCIN CMPA DIN CTAIL CTAIL sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCREF CMPB DREF CTAIL CTAIL sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* output inverter
-XMNI OUT OC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPI OUT OC VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* comparator loads, cross-coupled pair at half the diode size
+* The cross pair doubles the gain without a latch. Hysteresis comes from the steered current below,
+* because a latch ratio near 1 moved the hysteresis from 2 to 9 mV over corners.
+XMDA CMPA CMPA VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDB CMPB CMPB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXA CMPA CMPB VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXB CMPB CMPA VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* hysteresis, 60 nA (1/170 of IB) steered into the load on the winning side
+* This moves DREF - DIN by 3 mV each way, about 6 mV of hysteresis at the comparator input,
+* and the step tracks the load resistors.
+XMHYST HYST IB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=8.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHIN DIN OUT HYST VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHREF DREF COMP HYST VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* output stage, 1:1 copies of the comparator loads
+XMOA MIRROR CMPB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOB COMP CMPA VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPA MIRROR MIRROR VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPB COMP MIRROR VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* output inverter, minimum L for 20 fF
+XMNOUT OUT COMP VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPOUT OUT COMP VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends ophwin_discriminator

@@ -58,8 +58,8 @@ XR1J r1i out1 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
 Cwire_out1 out1 VSSA 10f
 
 * stage 2a: gain 4.3 about VIN_REP
-XR2AI1 out1 r2ai VSSA sky130_fd_pr__res_high_po w=0.35 l=93
-XR2AI2 r2ai N2A VSSA sky130_fd_pr__res_high_po w=0.35 l=93
+XR2AI1 out1 r2ai VSSA sky130_fd_pr__res_high_po w=0.35 l=97
+XR2AI2 r2ai N2A VSSA sky130_fd_pr__res_high_po w=0.35 l=97
 XR2AF1 N2A r2af1 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
 XR2AF2 r2af1 r2af2 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
 XR2AF3 r2af2 r2af3 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
@@ -68,8 +68,8 @@ XR2AF5 r2af4 r2af5 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
 XR2AF6 r2af5 r2af6 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
 XR2AF7 r2af6 r2af7 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
 XR2AF8 r2af7 out2a VSSA sky130_fd_pr__res_high_po w=0.35 l=100
-XC2A N2A out2a sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62
-xamp2a VIN_REP G2A out2a vbn IB_SHP VDDA VSSA ophwin_shaper_amp k1=2 k2=1 cc=15.8 rz=20
+XC2A N2A out2a sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xamp2a VIN_REP G2A out2a vbn IB_SHP VDDA VSSA ophwin_shaper_amp k1=2 k2=1 cc=15.8 rz=30
 Cwire_out2a out2a VSSA 10f
 
 * baseline follower for the stage 2b reference divider
@@ -84,36 +84,36 @@ XRDT1 VIN_REP rdt1 VSSA sky130_fd_pr__res_high_po w=0.35 l=93
 XRDT2 rdt1 rdt2 VSSA sky130_fd_pr__res_high_po w=0.35 l=93
 XRDT3 rdt2 rdt3 VSSA sky130_fd_pr__res_high_po w=0.35 l=93
 XRDT4 rdt3 vrefb VSSA sky130_fd_pr__res_high_po w=0.35 l=93
-XRDB1 vrefb rdb1 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
-XRDB2 rdb1 rdb2 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
-XRDB3 rdb2 rdb3 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
-XRDB4 rdb3 rdb4 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
-XRDB5 rdb4 rdb5 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
-XRDB6 rdb5 rdb6 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
-XRDB7 rdb6 rdb7 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
-XRDB8 rdb7 rdb8 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
-XRDB9 rdb8 rdb9 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
-XRDB10 rdb9 rdb10 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
-XRDB11 rdb10 rdb11 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
-XRDB12 rdb11 rdb12 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
-XRDB13 rdb12 rdb13 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
-XRDB14 rdb13 rdb14 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
-XRDB15 rdb14 rdb15 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
-XRDB16 rdb15 vblb VSSA sky130_fd_pr__res_high_po w=0.35 l=100
+XRDB1 vrefb rdb1 VSSA sky130_fd_pr__res_high_po w=0.35 l=95
+XRDB2 rdb1 rdb2 VSSA sky130_fd_pr__res_high_po w=0.35 l=95
+XRDB3 rdb2 rdb3 VSSA sky130_fd_pr__res_high_po w=0.35 l=95
+XRDB4 rdb3 rdb4 VSSA sky130_fd_pr__res_high_po w=0.35 l=95
+XRDB5 rdb4 rdb5 VSSA sky130_fd_pr__res_high_po w=0.35 l=95
+XRDB6 rdb5 rdb6 VSSA sky130_fd_pr__res_high_po w=0.35 l=95
+XRDB7 rdb6 rdb7 VSSA sky130_fd_pr__res_high_po w=0.35 l=95
+XRDB8 rdb7 rdb8 VSSA sky130_fd_pr__res_high_po w=0.35 l=95
+XRDB9 rdb8 rdb9 VSSA sky130_fd_pr__res_high_po w=0.35 l=95
+XRDB10 rdb9 rdb10 VSSA sky130_fd_pr__res_high_po w=0.35 l=95
+XRDB11 rdb10 rdb11 VSSA sky130_fd_pr__res_high_po w=0.35 l=95
+XRDB12 rdb11 rdb12 VSSA sky130_fd_pr__res_high_po w=0.35 l=95
+XRDB13 rdb12 rdb13 VSSA sky130_fd_pr__res_high_po w=0.35 l=95
+XRDB14 rdb13 rdb14 VSSA sky130_fd_pr__res_high_po w=0.35 l=95
+XRDB15 rdb14 rdb15 VSSA sky130_fd_pr__res_high_po w=0.35 l=95
+XRDB16 rdb15 vblb VSSA sky130_fd_pr__res_high_po w=0.35 l=95
 
 * stage 2b: gain 4.3, output resting at VBL
 XR2BI1 out2a r2bi VSSA sky130_fd_pr__res_high_po w=0.35 l=93
 XR2BI2 r2bi N2B VSSA sky130_fd_pr__res_high_po w=0.35 l=93
-XR2BF1 N2B r2bf1 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
-XR2BF2 r2bf1 r2bf2 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
-XR2BF3 r2bf2 r2bf3 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
-XR2BF4 r2bf3 r2bf4 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
-XR2BF5 r2bf4 r2bf5 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
-XR2BF6 r2bf5 r2bf6 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
-XR2BF7 r2bf6 r2bf7 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
-XR2BF8 r2bf7 OUT VSSA sky130_fd_pr__res_high_po w=0.35 l=100
-XC2B N2B OUT sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62
-xamp2b vrefb G2B OUT vbn IB_SHP VDDA VSSA ophwin_shaper_amp k1=2 k2=2 cc=22.2 rz=10
+XR2BF1 N2B r2bf1 VSSA sky130_fd_pr__res_high_po w=0.35 l=95
+XR2BF2 r2bf1 r2bf2 VSSA sky130_fd_pr__res_high_po w=0.35 l=95
+XR2BF3 r2bf2 r2bf3 VSSA sky130_fd_pr__res_high_po w=0.35 l=95
+XR2BF4 r2bf3 r2bf4 VSSA sky130_fd_pr__res_high_po w=0.35 l=95
+XR2BF5 r2bf4 r2bf5 VSSA sky130_fd_pr__res_high_po w=0.35 l=95
+XR2BF6 r2bf5 r2bf6 VSSA sky130_fd_pr__res_high_po w=0.35 l=95
+XR2BF7 r2bf6 r2bf7 VSSA sky130_fd_pr__res_high_po w=0.35 l=95
+XR2BF8 r2bf7 OUT VSSA sky130_fd_pr__res_high_po w=0.35 l=95
+XC2B N2B OUT sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xamp2b vrefb G2B OUT vbn IB_SHP VDDA VSSA ophwin_shaper_amp k1=2 k2=2 cc=22.2 rz=25
 
 * holder bias: a 100 nA pMOS line and a 70 nA nMOS line
 XNN pn vbn VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -151,7 +151,7 @@ XPF ft pn VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.4 L=4 nf=1 ad=0.41 as=0.41 pd=3.
 XF1 z SENSE ft VDDA sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XF2 VSSA VBL ft VDDA sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNREF z nr VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.8 L=4 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-XND z z VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XND z z VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNM pd z VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPD pd pd VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPM hold pd VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -28,5 +28,11 @@ let ref = ishp[30]
 let dev = abs(ishp/ref - 1)*100
 let compliance_pct = vecmax(dev)
 print compliance_pct
+
+* supply sensitivity over the rail range
+dc vddp 1.71 1.89 0.18
+let isupply = -i(vshp)
+let supply_pct = (isupply[1]/isupply[0] - 1)*100
+print supply_pct
 .endc
 .end

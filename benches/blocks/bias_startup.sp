@@ -14,7 +14,7 @@ xlinj INJ INJ VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=2
 
 .control
 set num_threads=1
-save vddp#branch vdda#branch xbias.vp xbias.vn
+save vddp#branch vdda#branch xbias.gatep xbias.gaten
 tran 20n 200u uic
 let iout = -i(vdda)
 meas tran ifinal avg iout from=180u to=200u
@@ -25,7 +25,7 @@ print settle_us
 meas tran iddp avg i(vddp) from=180u to=200u
 let bias_ua = -iddp*1e6
 let out_ua = ifinal*1e6
-let vpvn = v(xbias.vp) - v(xbias.vn)
+let vpvn = v(xbias.gatep) - v(xbias.gaten)
 meas tran vpvn_final find vpvn at=199u
 print bias_ua out_ua
 .endc

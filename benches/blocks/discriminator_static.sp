@@ -13,13 +13,9 @@ Cload OUT 0 20f
 .control
 set num_threads=1
 
-* gain of the threshold stage
-op
-let vd0 = v(xdisc.db) - v(xdisc.da)
-print v(xdisc.cs) v(xdisc.da) v(xdisc.db) v(xdisc.xa) v(xdisc.xb) v(xdisc.oc) v(out) v(ib)
-print i(vdda)
+* gain of the threshold stage, below the upper trip point
 dc vin 0.6516 0.6716 0.0005
-let vdiff = v(xdisc.db) - v(xdisc.da)
+let vdiff = v(xdisc.dref) - v(xdisc.din)
 let slope = (vdiff[14] - vdiff[6])/0.004
 let gain = slope
 print gain
@@ -28,7 +24,7 @@ set gain_value = $&gain
 * gain at the top of the input range, VBL + 0.48 V
 alter vth dc = 0.78
 dc vin 0.77 0.79 0.0005
-let vdiff_top = v(xdisc.db) - v(xdisc.da)
+let vdiff_top = v(xdisc.dref) - v(xdisc.din)
 let gain_top = (vdiff_top[14] - vdiff_top[6])/0.004
 print gain_top
 alter vth dc = 0.6616

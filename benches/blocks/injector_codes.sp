@@ -32,7 +32,8 @@ rstb STBS STROBE 50
 .control
 set num_threads=1
 save qn xinj.plate vcal
-let charge_e = vector(16)
+let charge = vector(16)
+let falling = vector(16)
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $c
   reset
@@ -40,19 +41,24 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas tran qa find v(qn) at=1.5u
   meas tran qb find v(qn) at=11.9u
   meas tran qc find v(qn) at=14u
-  let q_rise = (qb - qa)*1e-15
-  let q_fall = (qc - qb)*1e-15
-  meas tran vplate find v(xinj.plate) at=11.9u
   meas tran vcal_v find v(vcal) at=11.9u
-  meas tran vp1 find v(xinj.plate) at=12.05u
-  meas tran vp2 find v(xinj.plate) at=14u
-  let jump_mv = (vp1 - vplate)*1000
-  let slope_mv_us = (vp2 - vp1)*1000/1.95
-  echo code $c jump $&jump_mv mV slope $&slope_mv_us mV/us
-  let q_e = q_rise/1.602e-19
-  let qf_e = q_fall/1.602e-19
-  echo code $c charge $&q_e e falling $&qf_e e plate $&vplate
-  let tran1.charge_e[$c] = q_e
+  let q_e = (qb - qa)*1e-15/1.602e-19
+  let qf_e = (qc - qb)*1e-15/1.602e-19
+  let const.charge[$c] = q_e
+  let const.falling[$c] = qf_e
+  set vcal_value = $&vcal_v
 end
+
+* best straight line through all 16 codes
+setplot const
+let x = vector(16)
+let step_e = mean((x - 7.5)*(charge - mean(charge)))*16/340
+let residual = charge - mean(charge) - step_e*(x - 7.5)
+let inl_e = max(vecmax(residual), -vecmin(residual))
+let code15_e = charge[15]
+let falling_worst_e = max(vecmax(falling), -vecmin(falling))
+let vcal_mv = $vcal_value*1000
+print charge residual falling
+print vcal_mv step_e code15_e inl_e falling_worst_e
 .endc
 .end

@@ -39,6 +39,8 @@ let gain_per_e = (top - base)/1000
 let peaking_us = (t_top - 2u)*1e6
 noise v(shaped) Iq dec 20 1k 100meg 1
 setplot noise2
+let gain_per_e = tran1.gain_per_e
+let peaking_us = tran1.peaking_us
 let enc_e = onoise_total/gain_per_e
 print gain_per_e peaking_us enc_e
 print all

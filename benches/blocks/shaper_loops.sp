@@ -1,6 +1,5 @@
 * ophwin_shaper loop gains: each amplifier and the holder, opened at a gate
 .param leak = 20n
-.param below = 0
 .param s1 = 0 s2a = 0 s2b = 0 sh = 0
 
 * preamplifier stand-in
@@ -34,14 +33,18 @@ lh out sense {1e-9 + sh*1e9}
 ch sense injh {1e-30 + sh}
 vh injh 0 dc 0 ac {sh}
 
-* An unpowered copy of the cell, because the netlist is supplied only to
-* decks that instantiate ophwin_shaper by name.
-xidle 0 0 0 0 0 0 0 ophwin_shaper
+* A closed-loop copy of the cell, because the netlist is supplied only to
+* decks that instantiate ophwin_shaper by name. An unpowered copy stops
+* the operating point from converging at ss_hot.
+xidle sum_i vin_rep vbl out_i ib_i vdda 0 ophwin_shaper
+iidle sum_i 0 {leak}
+ibidle ib_i 0 10u
 
-* DC servo that parks OUT a set distance below VBL, open for AC
-eservo es 0 vol = '0.6 + 1000 * (v(vbl) - below - v(out))'
-lservo es xdut.hold 1e9
-rservo es 0 1e12
+* Hold node source, used to park OUT below VBL with the holder loop opened
+* at DC. It is disconnected (1e15 ohm) while the amplifier loops are measured.
+vhold es 0 dc 0.6
+rhold es ls {1 + (1 - sh)*1e15}
+lhold ls xdut.hold 1e12
 
 .control
 set num_threads=1
@@ -73,21 +76,25 @@ alterparam s2a = 0
 alterparam s2b = 0
 alterparam sh = 1
 foreach mv 0 10 20
-  alterparam below = $mv/1000
   reset
+  dc vhold 0.1 1.2 0.5m
+  let target = 0.3 - $mv/1000
+  meas dc vpark when v(out)=target cross=1
+  alter vhold dc = vpark
+  op
+  let park = (v(out) - v(vbl))*1000
+  set parked = "$&park"
   ac dec 20 10 10meg
   let t = -v(out)/v(sense)
   let tdb = db(t)
   let tph = cph(t)*180/pi
-  print tdb[0] tdb[20] tdb[40] tdb[60] tdb[80] tdb[100] tph[0] tph[20] tph[40] tph[60]
   meas ac fch_{$mv} when tdb=0 fall=1
   meas ac phh_{$mv} find tph at=fch_{$mv}
   let pm = 180 + phh_{$mv}
   let fck = fch_{$mv}/1e3
-  let park = (v(out)[0] - v(vbl)[0])*1000
   echo "pm_holder_{$mv}mv_deg = $&pm"
   echo "fc_holder_{$mv}mv_khz = $&fck"
-  echo "park_{$mv}mv = $&park"
+  echo "park_{$mv}mv = $parked"
 end
 .endc
 .end

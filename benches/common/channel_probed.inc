@@ -15,4 +15,10 @@ xdisl SHAPER_OUT VTHL DISC_L IB_DISL VDDA VSSA ophwin_discriminator
 xdish SHAPER_OUT VTHH DISC_H IB_DISH VDDA VSSA ophwin_discriminator
 xinj CODE3 CODE2 CODE1 CODE0 STROBE INJ VCAL IB_INJ VDDA VSSA ophwin_injector
 Vinj INJ IN 0
+
+* injected charge, integrated by the simulator on 1 fF (1 V per fC); integrating the
+* saved current afterwards rings with the trapezoidal steps
+Fq VSSA QINJ Vinj 1
+Cq QINJ VSSA 1f
+Rq QINJ VSSA 1e15
 .ends ophwin_channel_probed

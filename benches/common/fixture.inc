@@ -22,7 +22,7 @@ Vcode3 CODE3 VSSA 0
 Vcode2 CODE2 VSSA 0
 Vcode1 CODE1 VSSA 0
 Vcode0 CODE0 VSSA 0
-Vstrobe STROBE VSSA 0
+Vstrobe STROBE VSSA PULSE(0 0 0 1n 1n 1u 2u)
 
 * pad and counter loads
 Cpad SHAPER_OUT VSSA 1p
