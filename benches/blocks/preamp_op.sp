@@ -10,6 +10,9 @@ Ileak 0 in 1n
 
 xpre in pz vin_rep ib_pre ib_mf vddp 0 ophwin_preamp
 
+* shaper load on VIN_REP, stepped in the control block
+Iload vin_rep 0 0
+
 * summing node held at VIN_REP
 Epz pzref 0 vin_rep 0 1
 Vpz pzref pz 0
@@ -36,5 +39,16 @@ let idd_ua = -i(vddp)*1e6
 let isat_na = -i(vdrain)*1e9
 let ipz_na = i(vpz)*1e9
 print vin vin_rep vout vref vfold vgate vcasn vbn idd_ua isat_na ipz_na
+
+* VIN_REP with 5 uA drawn and with 5 uA pushed in
+let rep0 = v(vin_rep)
+alter iload dc = 5u
+op
+let rep_drop_5u_mv = (op1.rep0 - v(vin_rep))*1e3
+alter iload dc = -5u
+op
+let rep_rise_5u_mv = (v(vin_rep) - op1.rep0)*1e3
+let rep_drop_5u_mv = op2.rep_drop_5u_mv
+print rep_drop_5u_mv rep_rise_5u_mv
 .endc
 .end

@@ -77,10 +77,17 @@ alterparam s2b = 0
 alterparam sh = 1
 foreach mv 0 10 20
   reset
-  dc vhold 0.1 1.2 0.5m
   let target = 0.3 - $mv/1000
-  meas dc vpark when v(out)=target cross=1
-  alter vhold dc = vpark
+  set tgt = "$&target"
+  dc vhold 0.2 1.2 10m
+  meas dc vcoarse_{$mv} when v(out)=$tgt cross=1
+  let lo = vcoarse_{$mv} - 0.01
+  let hi = vcoarse_{$mv} + 0.01
+  set lov = "$&lo"
+  set hiv = "$&hi"
+  dc vhold $lov $hiv 0.1m
+  meas dc vpark_{$mv} when v(out)=$tgt cross=1
+  alter vhold dc = vpark_{$mv}
   op
   let park = (v(out) - v(vbl))*1000
   set parked = "$&park"

@@ -1,0 +1,155 @@
+Design review findings
+======================
+
+The channel plan was reviewed before design work by reading the specification and
+the plan against concrete cases (headroom, range, stability and start-up at the
+worst corner, the logic's sequences, and the budgets). Nothing was simulated in the
+review. The plan was then changed for every finding. The table keeps each finding,
+its fix and the run that covers it. "Not covered yet" means that the run does not
+exist yet or has not been made.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - O1
+     - major
+     - The injector step follows the bias current and the MIM corner (about 630 e
+       at ff_cold, 920 e at ss_hot), so thresholds placed from an injector gain land
+       at 7,600 or 11,100 e and the high counts come out 20 or 0.
+     - The count bench measures the gain with a known strip charge. The top ladder
+       tap is brought out as VCAL, and the charge per step goes in the datasheet.
+     - count bench at every corner (gain from a 9,000 e strip pulse); injector bench
+       prints ``step_e``.
+   * - O2
+     - major
+     - A code-15 plate returned in 20 us is -90 pA at the input. The output then sits
+       830 e below VBL and the fast restore over-corrects, and at a 5 us period later
+       strobes inject only part of their charge.
+     - 1 pF hold capacitor on the plate, a constant-current return of at least
+       0.5 ms (under 4 pA at the input), and a minimum strobe period in the sequencer.
+     - injector bench: two code-15 strobes at the minimum period (``repeat_ratio``).
+       The sequencer's refusal of a shorter period is not covered yet (no sequencer).
+   * - O3
+     - major
+     - Opening a minimum switch leaves about 0.3 fC on the floating plate, so about
+       -2,000 e cross the 10 fF at every falling strobe.
+     - 1 pF plate capacitor and a half-size dummy switch.
+     - injector bench prints ``fall_charge_e``, the charge in the 2 us after the
+       falling edge, at every corner.
+   * - O4
+     - major
+     - tau moves about 25% with the passive corners (1.0 us peaking at ss_hot), which
+       raises the parallel noise by 12% and doubles the 200 kHz tail.
+     - Budgets redone at ss_hot, Isat lowered to 1.8 nA, and R1, Mpz and the holder
+       booked apart.
+     - noise bench at every corner prints ``peaking_us``. Isat is not printed yet.
+   * - O5
+     - minor
+     - A single non-inverting stage 2 with a gain of 9.2 is not stable as an
+       equal-component Sallen-Key.
+     - Stage 2 is two inverting first-order stages of 4.3.
+     - stability bench, stages 2a and 2b, at every corner.
+   * - L1
+     - critical
+     - A strong-inversion beta multiplier goes as 1/(mu Cox R^2), so Isat reaches
+       1.3 nA or 3.5 nA where passive and transistor corners cross.
+     - Weak-inversion beta multiplier (n UT ln K / R).
+     - Not covered yet: the crossings outside CI have not been run.
+   * - L2
+     - major
+     - Same return-current case as O2, with no lower bound on the strobe period.
+     - As O2.
+     - As O2.
+   * - L3
+     - major
+     - At ff, 70 C and VDDP = 1.89 V the summing node sits at 1.34 to 1.39 V, so a
+       stage 1 with a charge gain of 10 clips under VDDA = 1.71 V.
+     - Stage 1 charge gain of 5 with an nMOS input pair.
+     - Not covered yet: linearity at that crossing has not been run.
+   * - L4
+     - major
+     - With the restore branch on, the holder loop crossed near 150 kHz with 28 deg.
+     - Small-signal crossover of 10 kHz or less, restore branch under 70 kHz.
+     - stability bench: holder loop at rest and with the output 10 and 20 mV below
+       VBL, at every corner. The -3,000 e overshoot run is not built yet.
+   * - L5
+     - minor
+     - At 500 kHz the tail never returns to VBL, so the holder moves the baseline by
+       about 2,800 e.
+     - Rate budget corrected, and the model carries the holder.
+     - Not covered yet: the model and its rate sweep are not built.
+   * - B1
+     - critical
+     - A 60 deg holder loop with three 0.4 us poles needs a crossover of 70 kHz or
+       less, and its 2 mV/us pull then settles 490 e low at 200 kHz.
+     - Crossover of 10 kHz or less, pull of 0.05 mV/us or less, fast branch only
+       beyond 10 mV below VBL.
+     - count bench prints the baseline before pulses 1 and 20; stability as L4.
+   * - B2
+     - major
+     - ENC at ss_hot is 196 to 217 e with Isat of 2.0 to 2.5 nA and 1.0 us peaking.
+     - As O4 and B1.
+     - noise bench at every corner.
+   * - B3
+     - major
+     - Same falling-edge charge and return current as O2 and O3.
+     - As O2 and O3.
+     - As O2 and O3.
+   * - B4
+     - major
+     - A pMOS stage-1 input with its well on VDDA couples about 100 fF into the
+       summing node, 620 e of ripple against 200 e.
+     - nMOS stage-1 input, biases from VDDP, at most 25 fF of VDDA coupling.
+     - ripple bench at every corner, on the schematic. The extracted run waits for
+       the layout.
+   * - B5
+     - major
+     - pfet_01v8_lvt needs 171 um2 for 1.5 mV, and large pairs load the shaper.
+     - pMOS pairs of at least 30 um2 and VBL of 0.30 V. A pfet_01v8 pair could not
+       reach the input range at ss_cold, so the pairs are pfet_01v8_lvt of 80 um2
+       (about 1.45 mV), as the design notes record.
+     - dispersion bench (30 samples); stability bench with both discriminators on
+       the shaper output.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - The strobe high time and the longest plate ramp are not defined, so a burst
+       with a 50% duty strobe at the shortest accepted period injects about half the
+       charge after the first strobe.
+     - The strobe is high for 10 us. The plate ramp was measured at 1.1 to 1.6 ms
+       over the corners, so the shortest period is 1.7 ms, and the sequencer must
+       refuse any shorter PERIOD.
+     - injector bench: two code-15 strobes 1.7 ms apart. The sequencer rule is not
+       built yet.
+   * - 2
+     - Mf's saturation margin at the lowest Isat is about one sigma of Mf-to-replica
+       mismatch, and the short count run cannot show it.
+     - Isat and Mf's area chosen so that the lowest corner less 3 sigma still
+       carries 1.29 nA.
+     - Not covered yet: the Isat mismatch run at ss_cold is not built.
+   * - 3
+     - Nothing says when the window counters clear, so the tester and the logic can
+       disagree on S-curve counts.
+     - A rising edge of GATE clears both counters, and the counts then hold until the
+       next one. In test mode an accepted START will clear them (sequencer).
+     - counter testbench: two frames without a reset, and an edge in the gate's
+       first cycle. The START rule waits for the sequencer.
