@@ -48,3 +48,19 @@ Charge read from the saved current
    Integrating the saved input current with ``meas ... integ`` was off by up to
    100 e, because of trapezoidal ringing on the switch edges. The benches now let
    the simulator integrate the current on 1 fF through a current-controlled source.
+
+Channel benches
+---------------
+
+Operating points that would not converge
+   The injector bench failed its operating point for one code at ss_hot (a singular
+   matrix at a body node of the holder's 100 pA branch), and the linearity bench
+   stopped with a too-small time step at ss_cold. The default gmin of 1e-12 S is a
+   picoampere at a volt, which is not small beside the holder's 0.1 nA branch, the
+   reset's nanoamperes and the plate's 0.27 nA return. With gmin at 1e-15 S for every
+   run, both benches complete at those corners.
+
+No operating point at zero supply
+   ngspice finds no operating point of the whole channel below about 0.1 V of supply
+   at ss_hot, so a start-up ramp from 0 V fails before it starts. The ramp starts at
+   0.2 V, where every device is still off.

@@ -13,10 +13,11 @@ Iq 0 in DC 0 AC 1 PULSE(0 {1000*1.602e-19/10n} 2u 1n 1n 9n 1)
 
 xpre in pz vin_rep ib_pre ib_mf vddp 0 ophwin_preamp
 
-* summing node held at VIN_REP, current sensed at 1 V/nA
-Epz pzref 0 vin_rep 0 1
-Vpz pzref pz 0
-Hsense s0 0 Vpz 1e9
+* summing node held at the DC level of VIN_REP, set after the first operating point,
+* and its current sensed at 1 V/nA
+Vpz pzref 0 1.28
+Vsense pzref pz 0
+Hsense s0 0 Vsense 1e9
 
 * three real poles at 0.4 us on the PZ current, the CR-(RC)^2 of the preamplifier step
 R1 s0 n1 1
@@ -31,6 +32,9 @@ E3 shaped 0 n3 0 1
 
 .control
 set num_threads=1
+op
+let vrep = v(vin_rep)
+alter vpz dc = vrep
 tran 2n 6u 0 10n
 meas tran base avg v(shaped) from=1u to=1.95u
 meas tran top max v(shaped) from=2u to=6u

@@ -13,9 +13,9 @@ Iq 0 in PULSE(0 {qe*1.602e-19/10n} 5u 1n 1n 9n 1)
 
 xpre in pz vin_rep ib_pre ib_mf vddp 0 ophwin_preamp
 
-* summing node held at VIN_REP
-Epz pzref 0 vin_rep 0 1
-Vpz pzref pz 0
+* summing node held at the DC level of VIN_REP, set after the first operating point
+Vpz pzref 0 1.28
+Vsense pzref pz 0
 
 .control
 set num_threads=1
@@ -28,8 +28,11 @@ while k < 3
   let q = charges[k]
   alterparam qe = $&q
   reset
+  op
+  let vrep = v(vin_rep)
+  alter vpz dc = vrep
   tran 2n 45u 0 20n
-  let ipz = i(vpz)
+  let ipz = i(vsense)
   meas tran ipz_base avg ipz from=1u to=4.9u
   meas tran out_base avg v(xpre.out) from=1u to=4.9u
   meas tran out_min min v(xpre.out) from=5u to=6u
