@@ -2,7 +2,7 @@ ophwin stability bench: loop gains of the preamplifier, the shaper stages and th
 .include benches/common/fixture.inc
 .include benches/common/levels.inc
 
-* channel with each loop brought to a gate port
+* channel with each loop brought to a gate port (ophwin_preamp and ophwin_shaper hold the cores)
 xbias VDDP VSSA IB_PRE IB_MF IB_SHP IB_DISL IB_DISH IB_INJ ophwin_bias
 xpre IN G_PRE PZ VIN_REP IB_PRE IB_MF VDDP VSSA ophwin_preamp_core
 Cwire_sum PZ VSSA 20f

@@ -61,6 +61,17 @@ Operating points that would not converge
    run, both benches complete at those corners.
 
 No operating point at zero supply
-   ngspice finds no operating point of the whole channel below about 0.1 V of supply
-   at ss_hot, so a start-up ramp from 0 V fails before it starts. The ramp starts at
-   0.2 V, where every device is still off.
+   ngspice finds no operating point of the whole channel at zero supply at the ss
+   corners, with either gmin, so a start-up ramp from 0 V fails before it starts. The
+   ramp starts at 0.2 V, where every device is still off. At 0.2 V the low gmin of the
+   other benches still fails at ss_cold, so the start-up bench alone keeps 1e-12 S.
+
+Bias noise through the preamplifier's mirrors
+   The first channel noise run gave 2,600 e at typical, against 173 e on the
+   preamplifier bench with ideal bias currents. The bias block's current noise (core,
+   master and output mirrors) reached the fold sink, which mirrors its branch 40 times,
+   and the output loads, which take IB_PRE one to one. Filters at 16 kHz on the sink
+   and cascode lines brought it to 383 e, a filter on the load gate line to 265 e, and
+   moving all three corners to 4 kHz to 199 e. A filter at the bias block's output
+   mirrors also worked, but its 9 us time constant pushed the start-up at ss_cold past
+   the 50 us limit, so it was not kept.

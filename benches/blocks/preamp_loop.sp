@@ -26,12 +26,12 @@ op
 let vin_dc = v(in)
 alter vinol dc = vin_dc
 op
-let out_ol_dc = v(xol.out)
-let out_dc = v(xpre.out)
+let out_ol_dc = v(xol.xcore.out)
+let out_dc = v(xpre.xcore.out)
 print out_ol_dc out_dc
 
 ac dec 40 1k 1g
-let h = v(xpre.out)
+let h = v(xpre.xcore.out)
 let zf_inv = 2*pi*frequency*1e-13*j(1)
 let g = -h*zf_inv
 let t = g/(1-g)
@@ -45,7 +45,7 @@ if ph_wrapped > 0
 end
 let preamp_pm_deg = 180 + ph_wrapped
 let f_cross_mhz = f_cross/1e6
-let aol = mag(v(xol.out))
+let aol = mag(v(xol.xcore.out))
 meas ac aol_1k find aol at=1k
 meas ac aol_100k find aol at=100k
 let aol_db = 20*log10(aol_1k)

@@ -9,7 +9,7 @@ Cdet in 0 3p
 Ileak 0 in 1n
 Rshot in shot 51.7meg temp=27
 Cshot shot 0 1
-Iq 0 in DC 0 AC 1 PULSE(0 {1000*1.602e-19/10n} 2u 1n 1n 9n 1)
+Iq 0 in DC 0 AC 1
 
 xpre in pz vin_rep ib_pre ib_mf vddp 0 ophwin_preamp
 
@@ -20,6 +20,7 @@ Vsense pzref pz 0
 Hsense s0 0 Vsense 1e9
 
 * three real poles at 0.4 us on the PZ current, the CR-(RC)^2 of the preamplifier step
+* The peak for one electron is 20 e x 2 exp(-2) / tau, scaled by the PZ charge gain at 400 kHz.
 R1 s0 n1 1
 C1 n1 0 0.4u
 E1 b1 0 n1 0 1
@@ -35,18 +36,15 @@ set num_threads=1
 op
 let vrep = v(vin_rep)
 alter vpz dc = vrep
-tran 2n 6u 0 10n
-meas tran base avg v(shaped) from=1u to=1.95u
-meas tran top max v(shaped) from=2u to=6u
-meas tran t_top when v(shaped)=top
-let gain_per_e = (top - base)/1000
-let peaking_us = (t_top - 2u)*1e6
+ac lin 1 400k 400k
+let pz_gain = mag(i(vsense))
+let gain_per_e = 1.602e-19*pz_gain*1e9*2*exp(-2)/0.4u
 noise v(shaped) Iq dec 20 1k 100meg 1
 setplot noise2
-let gain_per_e = tran1.gain_per_e
-let peaking_us = tran1.peaking_us
+let gain_per_e = ac1.gain_per_e
+let pz_gain = ac1.pz_gain
 let enc_e = onoise_total/gain_per_e
-print gain_per_e peaking_us enc_e
+print pz_gain gain_per_e enc_e
 print all
 .endc
 .end

@@ -34,8 +34,8 @@ while k < 3
   tran 2n 45u 0 20n
   let ipz = i(vsense)
   meas tran ipz_base avg ipz from=1u to=4.9u
-  meas tran out_base avg v(xpre.out) from=1u to=4.9u
-  meas tran out_min min v(xpre.out) from=5u to=6u
+  meas tran out_base avg v(xpre.xcore.out) from=1u to=4.9u
+  meas tran out_min min v(xpre.xcore.out) from=5u to=6u
   meas tran q_all integ ipz from=4.9u to=45u
   meas tran q_late integ ipz from=6u to=45u
   meas tran ipz_end avg ipz from=40u to=45u
