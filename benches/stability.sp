@@ -2,7 +2,7 @@ ophwin stability bench: loop gains of the preamplifier, the shaper stages and th
 .include benches/common/fixture.inc
 .include benches/common/levels.inc
 
-* channel with each loop brought to a gate port (ophwin_preamp and ophwin_shaper hold the cores)
+* channel with each loop brought to a gate port
 xbias VDDP VSSA IB_PRE IB_MF IB_SHP IB_DISL IB_DISH IB_INJ ophwin_bias
 xpre IN G_PRE PZ VIN_REP IB_PRE IB_MF VDDP VSSA ophwin_preamp_core
 Cwire_sum PZ VSSA 20f
@@ -29,8 +29,11 @@ L_holder SHAPER_OUT SENSE 1e-15
 C_holder SENSE drive_holder 1e-30
 V_holder drive_holder VSSA DC 0 AC 0
 
-* holds the holder's integrator off balance for the states below VBL
-I_hold VSSA xshp.hold DC 0
+* parks the output below VBL for the holder's states: the hold node is forced at DC
+* through 1e12 H, which is open at the loop's frequencies
+V_hold hold_force VSSA DC 0.6
+R_hold hold_force hold_series 1e15
+L_hold hold_series xshp.hold 1e12
 
 .control
 set num_threads=1
@@ -104,12 +107,21 @@ let below_10 = vbl_level - 0.010
 let below_20 = vbl_level - 0.020
 set level_10 = $&below_10
 set level_20 = $&below_20
-dc I_hold -40n 40n 0.02n
-meas dc hold_10 when v(SHAPER_OUT)=$level_10
-meas dc hold_20 when v(SHAPER_OUT)=$level_20
-set current_10 = $&hold_10
-set current_20 = $&hold_20
-alter I_hold = $current_10
+alter R_hold = 1
+dc V_hold 0.2 1.2 10m
+meas dc coarse_10 when v(SHAPER_OUT)=$level_10 cross=1
+meas dc coarse_20 when v(SHAPER_OUT)=$level_20 cross=1
+set coarse_10 = $&coarse_10
+set coarse_20 = $&coarse_20
+
+* 10 mV below VBL
+let low_10 = $coarse_10 - 0.005
+let high_10 = $coarse_10 + 0.005
+set low_10 = $&low_10
+set high_10 = $&high_10
+dc V_hold $low_10 $high_10 0.25m
+meas dc park_10 when v(SHAPER_OUT)=$level_10 cross=1
+alter V_hold dc = $&park_10
 alter @L_holder[inductance] = 1e9
 alter @C_holder[capacitance] = 1
 alter @V_holder[acmag] = 1
@@ -120,7 +132,15 @@ wrdata loop_holder_below_10.txt loop_mag loop_phase
 alter @L_holder[inductance] = 1e-15
 alter @C_holder[capacitance] = 1e-30
 alter @V_holder[acmag] = 0
-alter I_hold = $current_20
+
+* 20 mV below VBL
+let low_20 = $coarse_20 - 0.005
+let high_20 = $coarse_20 + 0.005
+set low_20 = $&low_20
+set high_20 = $&high_20
+dc V_hold $low_20 $high_20 0.25m
+meas dc park_20 when v(SHAPER_OUT)=$level_20 cross=1
+alter V_hold dc = $&park_20
 alter @L_holder[inductance] = 1e9
 alter @C_holder[capacitance] = 1
 alter @V_holder[acmag] = 1

@@ -57,7 +57,10 @@ XR1I r1h r1i VSSA sky130_fd_pr__res_high_po w=0.35 l=100
 XR1J r1i out1 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
 Cwire_out1 out1 VSSA 10f
 
-* stage 2a: gain 4.3 about VIN_REP
+* stage 2a: inverting about VIN_REP
+* Gain and time constant sit below 4.3 and 0.4 us because the amplifier
+* bandwidth adds about 0.1 us of delay. They were trimmed for 40 uV/e and
+* 0.8 us at tt.
 XR2AI1 out1 r2ai VSSA sky130_fd_pr__res_high_po w=0.35 l=97 $ two units, gain 4.14 with XR2AF
 XR2AI2 r2ai N2A VSSA sky130_fd_pr__res_high_po w=0.35 l=97
 XR2AF1 N2A r2af1 VSSA sky130_fd_pr__res_high_po w=0.35 l=100 $ eight 100 kohm units, 0.32 us with XC2A
@@ -79,7 +82,7 @@ XB2 vblb vblb bt bt sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=
 XBN1 bd1 bd1 VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA at 0.5 uA/um
 XBN2 vblb bd1 VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XBN1
 
-* reference divider, VIN_REP - (VIN_REP - VBL) / 5.3, with the same 1 : 4.3 ratio as stage 2b
+* reference divider, with the same 1 : 4.09 ratio as stage 2b
 XRDT1 VIN_REP rdt1 VSSA sky130_fd_pr__res_high_po w=0.35 l=93 $ four units of the stage 2b input resistor
 XRDT2 rdt1 rdt2 VSSA sky130_fd_pr__res_high_po w=0.35 l=93
 XRDT3 rdt2 rdt3 VSSA sky130_fd_pr__res_high_po w=0.35 l=93
@@ -101,7 +104,7 @@ XRDB14 rdb13 rdb14 VSSA sky130_fd_pr__res_high_po w=0.35 l=95
 XRDB15 rdb14 rdb15 VSSA sky130_fd_pr__res_high_po w=0.35 l=95
 XRDB16 rdb15 vblb VSSA sky130_fd_pr__res_high_po w=0.35 l=95
 
-* stage 2b: gain 4.3, output resting at VBL
+* stage 2b: inverting, output resting at VBL
 XR2BI1 out2a r2bi VSSA sky130_fd_pr__res_high_po w=0.35 l=93 $ two units, gain 4.09 with XR2BF
 XR2BI2 r2bi N2B VSSA sky130_fd_pr__res_high_po w=0.35 l=93
 XR2BF1 N2B r2bf1 VSSA sky130_fd_pr__res_high_po w=0.35 l=95 $ eight 95 kohm units, 0.31 us with XC2B
@@ -115,15 +118,16 @@ XR2BF8 r2bf7 OUT VSSA sky130_fd_pr__res_high_po w=0.35 l=95
 XC2B N2B OUT sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF
 xamp2b vrefb G2B OUT vbn IB_SHP VDDA VSSA ophwin_shaper_amp k1=2 k2=2 cc=22.2 rz=25 $ 8 uA output stage for the 1.5 pF load
 
-* holder bias: a 100 nA pMOS line and a 70 nA nMOS line
+* holder bias: pMOS and nMOS lines of about 110 nA
 XNN pn vbn VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ about 120 nA for the holder bias
 XPN pn pn VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for the holder pMOS line
 XPR nr pn VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.4 L=4 nf=1 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ about 110 nA into XNR
 XNR nr nr VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.4 L=4 nf=1 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ diode for the holder nMOS line
 
 * hold capacitor and the device that feeds SUM
-* A MOS capacitor here would leak about 1 pA of gate current, which is 1% of
-* the slow branch current, so the hold capacitor is MIM.
+* The slow branch runs on about 90 pA, so a picoampere of leakage at the
+* hold node moves the baseline by about 0.5 mV. The hold capacitor is
+* therefore MIM and not a thin-oxide MOS capacitor.
 XCH hold VDDA sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6 $ 10 pF, sets both holder rates
 XMH1 mh hold VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two L = 20 devices in series for low gm and noise
 XMH2 SUM hold mh VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ second half of the long device
@@ -132,7 +136,7 @@ XMH2 SUM hold mh VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 p
 * when the strip leakage is near zero.
 XMK SUM nr VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 10 nA standing sink
 
-* slow branch: 100 pA transconductor into the hold node
+* slow branch: 90 pA transconductor into the hold node
 XNS ps nr VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 10 nA into XPS
 XPS ps ps VDDA VDDA sky130_fd_pr__pfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide diode in weak inversion
 XPT1 pt ps VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L = 40 in all, about 90 pA of tail
@@ -144,9 +148,9 @@ XSN1B sn1 sd VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=
 XSN2A hold sd sn2 VSSA sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XSN1A
 XSN2B sn2 sd VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XSN1B
 
-* Fast restore. The pair steers its 70 nA tail, and only the part of the
-* sense current above 4/7 of the tail (the sense gate 10 mV below VBL)
-* reaches the diode at z and is mirrored into the hold node.
+* Fast restore. The pair steers its tail, and only the part of the sense
+* current above 4/7 of the tail (the sense gate 10 mV below VBL) reaches the
+* diode at z. An eighth of it is mirrored into the hold node.
 XPF ft pn VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.4 L=4 nf=1 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ about 110 nA tail
 XF1 z SENSE ft VDDA sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sense side
 XF2 VSSA VBL ft VDDA sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VBL side, drain to VSSA

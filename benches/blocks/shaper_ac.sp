@@ -1,4 +1,4 @@
-* shaper small-signal transfer, stage by stage
+* shaper small-signal transfer of each stage against its ideal one pole
 .param leak = 20n
 vpre pre 0 dc 0 ac 1
 cpz pre sum 2p
@@ -26,5 +26,11 @@ let m1 = mag(e1)
 let m2 = mag(e2)
 let m3 = mag(e3)
 print m1 p1 m2 p2 m3 p3
+let e1m = m1[2]
+let e2m = m2[2]
+let e3m = m3[2]
+echo "stage1_ratio_1m1 = $&e1m"
+echo "stage2a_ratio_1m1 = $&e2m"
+echo "stage2b_ratio_1m1 = $&e3m"
 .endc
 .end
