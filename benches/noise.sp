@@ -14,6 +14,13 @@ xch IN VTHL VTHH VBL CODE3 CODE2 CODE1 CODE0 STROBE VCAL DISC_L DISC_H SHAPER_OU
 Rshot IN shot_ac 51.7Meg temp=27
 Cshot shot_ac VSSA 1
 
+* copy of Mf at 0.45 V of VDS, for its saturation current Isat
+Emf_gate mf_gate 0 xch.xpre.xcore.gate 0 1
+Emf_source mf_source 0 IN 0 1
+Emf_drain mf_drain_ref 0 IN 0 1
+Vmf_drain mf_drain_ref mf_drain 0.45
+Xmf_copy mf_drain mf_gate mf_source VDDP sky130_fd_pr__pfet_01v8_lvt W=8 L=12 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 * gain pulse of 9,000 e at 5 us; also the .noise input
 Isig VSSA IN PULSE(0 {9000*electron/width} 5u 1n 1n {width-1n} 1) AC 1
 
@@ -21,9 +28,12 @@ Isig VSSA IN PULSE(0 {9000*electron/width} 5u 1n 1n {width-1n} 1) AC 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(SHAPER_OUT)
+save v(SHAPER_OUT) i(Vmf_drain)
 tran 5n 15u
 wrdata pulse.txt v(SHAPER_OUT)
+meas tran mf_current avg i(Vmf_drain) from=1u to=4u
+let isat_na = -mf_current * 1e9
+echo "isat_na = $&isat_na"
 save all
 noise v(SHAPER_OUT) Isig dec 20 100 100Meg
 setplot noise2

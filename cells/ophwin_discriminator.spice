@@ -25,16 +25,18 @@ XRREF DREF SHIFT VSSA sky130_fd_pr__res_high_po w=1 l=110
 XRSHIFT SHIFT VSSA VSSA sky130_fd_pr__res_high_po w=1 l=8
 
 * comparator pair, lvt for headroom with its gates near 0.4 V
-XMCIN CMPA DIN CTAIL CTAIL sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMCREF CMPB DREF CTAIL CTAIL sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 32 um2 a device and 8 um2 loads: at 8 and 2 um2 the comparator's offset, divided by the
+* stage gain of 4, still took the channel's dispersion past 100 e.
+XMCIN CMPA DIN CTAIL CTAIL sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMCREF CMPB DREF CTAIL CTAIL sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * comparator loads, cross-coupled pair at half the diode size
 * The cross pair doubles the gain without a latch. Hysteresis comes from the steered current below,
 * because a latch ratio near 1 moved the hysteresis from 2 to 9 mV over corners.
-XMDA CMPA CMPA VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDB CMPB CMPB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMXA CMPA CMPB VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMXB CMPB CMPA VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDA CMPA CMPA VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDB CMPB CMPB VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMXA CMPA CMPB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXB CMPB CMPA VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * hysteresis, 60 nA (1/170 of IB) steered into the load on the winning side
 * This moves DREF - DIN by 3 mV each way, about 6 mV of hysteresis at the comparator input,
@@ -44,8 +46,8 @@ XMHIN DIN OUT HYST VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0
 XMHREF DREF COMP HYST VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output stage, 1:1 copies of the comparator loads
-XMOA MIRROR CMPB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMOB COMP CMPA VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOA MIRROR CMPB VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOB COMP CMPA VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPA MIRROR MIRROR VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPB COMP MIRROR VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

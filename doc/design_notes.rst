@@ -4,6 +4,86 @@ Design notes
 Each entry is a failure met while bringing up a block, with its cause and the fix
 that went in. Figures are from schematic runs at the corner named.
 
+Preamplifier
+------------
+
+Input node too low with pfet_01v8
+   A pfet_01v8 needs about 1 V of VSG at 200 uA, which put VIN near 0.8 V. The input
+   device is a pfet_01v8_lvt (W=400, L=0.7), and VIN sits at 1.17 to 1.41 V over the
+   corners.
+
+No headroom on the Mf gate line
+   A pfet_01v8 reset device needs about 1 V of VSG at 2 nA with its body on VDDP, which
+   left the gate line near 0.3 V at tt and near 0 V at ss_cold. Mf, its replica and the
+   20 Mpz copies are pfet_01v8_lvt.
+
+Isat margin against mismatch
+   With lvt matching (10.9 mV um) and Mf at 96 um2 against a 1,920 um2 replica, the
+   Mf-to-replica sigma is 1.14 mV, 3.6% of Isat at 0 C. Isat is set to 2.0 nA
+   (IB_MF / 500), so the 1.4 nA low corner scales to 1.56 nA and still carries 1.39 nA
+   after 3 sigma, above the 1.29 nA the reset must pass. Mf's shot noise rises from 129
+   to 139 e by the budget's formula.
+
+Input replica 180 mV away from VIN
+   The replica's sink resistor was ten times too small and an instance name was used
+   twice. The replica now uses resistors of the same width with lengths set from the
+   current ratio. A remaining 6 mV offset, from unequal resistor widths, made Isat 15%
+   low until the widths and fingers were matched.
+
+Open-loop gain of 56 dB
+   The load and the Mpz array's conductance limited the output resistance. The load is
+   L=8 and the cascode L=2, for 60.8 dB at tt.
+
+VIN_REP moved 88 mV under load
+   A one-stage follower moved VIN_REP by 88 mV when the shaper drew 5 uA. It is now a
+   two-stage buffer with a 2 pF Miller capacitor. The first version oscillated because
+   an L=8 mirror put a pole near 7 MHz, below the unity-gain frequency, so the mirror is
+   short. DIBL in an L=2 pair gave 2.6 mV of offset, and an L=6 pair gives 0.1 mV.
+
+Model check failure at ss_hot
+   An nfet of W=0.42 and L=20 falls in a model bin whose Pclm goes negative at ss_hot,
+   and ngspice stops the transient. The device is W=1.
+
+Shaper
+------
+
+No model for very long devices
+   The pfet_01v8 bins end at L=20, so L=50 did not load. Long devices are series stacks
+   of L=20.
+
+Pair drains too low with pfet_01v8 loads
+   pfet_01v8 needs about 1.1 V of VSG at 1 uA, which left the amplifier's pair drains
+   near 0.7 V at VDDA = 1.71 V. The loads and mirrors are pfet_01v8_lvt.
+
+Baseline offset from gmin
+   ngspice's default gmin of 1e-12 S put about 1.5 pA into the hold node, 1 to 2% of the
+   slow branch, and moved the rest level by 1.4 mV. Every run now uses gmin = 1e-15 S,
+   and the hold capacitor is MIM, so that no gate current reaches that node.
+
+Holder offset from low transconductor gain
+   The slow branch's nMOS mirror limited the gain and left 1.3 mV of offset. A mirror
+   stacked to L=40 and an L=12 pair bring it to 0.73 mV.
+
+Leakage through the idle fast branch
+   About 1.6 pA leaked into the hold node through the idle fast-restore mirror. A
+   picoampere bleed holds that mirror's gate at VDDA when the branch is idle.
+
+Long narrow devices carry more than their W/L
+   Devices of W=0.42 and L=20 carried four to five times their W/L share, so the slow
+   tail came out at 1.07 nA instead of 0.1 nA. The diode is wider and the tail device
+   stacked, for 86 pA.
+
+Slow pulse from amplifier bandwidth
+   With 2 uA tails the first pulse peaked at 1.03 us and 33.8 uV/e. The first-stage
+   current of stages 2a and 2b is doubled, zero resistors are added, and the feedback of
+   stages 2a and 2b is trimmed (gains 4.14 and 4.09, 0.31 to 0.32 us), because the
+   amplifiers add about 0.1 us of delay.
+
+Fast restore too strong
+   The first fast-restore branch crossed at 20 to 45 kHz. A -3,000 e charge overshot by
+   18%, and the margin 10 mV below VBL was 59 deg. A mirror ratio of 1/8 gives about
+   10 kHz, 2.7% overshoot and 67 deg.
+
 Discriminator
 -------------
 
@@ -19,6 +99,12 @@ Hysteresis spread over corners
    8.5 mV at ss_cold. The hysteresis now comes from a small current (1/170 of the
    bias) steered into the winning load, so it follows the load resistors, since the
    bias current goes as 1/R.
+
+Dispersion over 100 e
+   The first channel mismatch run gave 107 e and 103 e of threshold dispersion. The
+   comparator pair (8 um2) and its nMOS loads (2 um2), divided by the stage gain of 4,
+   were the largest share. At 32 um2 for the pair and 8 um2 for the loads, with the same
+   W/L, the 30-sample run gives 65 e and 66 e at tt.
 
 Bias
 ----
