@@ -35,6 +35,10 @@ V_hold hold_force VSSA DC 0.6
 R_hold hold_force hold_series 1e15
 L_hold hold_series xshp.hold 1e12
 
+* The holder's sweeps do not converge at ss_hot with the low gmin of the other benches;
+* a gmin of 1e-12 S moves the rest level by about 1 mV, which the loop gains do not see.
+.options gmin=1e-12
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -101,27 +105,21 @@ alter @C_holder[capacitance] = 1e-30
 alter @V_holder[acmag] = 0
 
 * holder loop with the output 10 and 20 mV below VBL
-op
-let vbl_level = v(VBL)
-let below_10 = vbl_level - 0.010
-let below_20 = vbl_level - 0.020
-set level_10 = $&below_10
-set level_20 = $&below_20
+* VBL draws no current, so the pin sits at the 0.30 V of its source
+set level_10 = 0.29
+set level_20 = 0.28
+* The sweep runs down from a hold level that turns the holder's device off, where the
+* operating point is found easily. Between its 10 mV steps the interpolated hold level
+* lands within about 10 uV of a fine sweep's, a few tens of uV at the output.
 alter R_hold = 1
-dc V_hold 0.2 1.2 10m
+dc V_hold 1.2 0.3 -10m
 meas dc coarse_10 when v(SHAPER_OUT)=$level_10 cross=1
 meas dc coarse_20 when v(SHAPER_OUT)=$level_20 cross=1
 set coarse_10 = $&coarse_10
 set coarse_20 = $&coarse_20
 
 * 10 mV below VBL
-let low_10 = $coarse_10 - 0.005
-let high_10 = $coarse_10 + 0.005
-set low_10 = $&low_10
-set high_10 = $&high_10
-dc V_hold $low_10 $high_10 0.25m
-meas dc park_10 when v(SHAPER_OUT)=$level_10 cross=1
-alter V_hold dc = $&park_10
+alter V_hold dc = $coarse_10
 alter @L_holder[inductance] = 1e9
 alter @C_holder[capacitance] = 1
 alter @V_holder[acmag] = 1
@@ -134,13 +132,7 @@ alter @C_holder[capacitance] = 1e-30
 alter @V_holder[acmag] = 0
 
 * 20 mV below VBL
-let low_20 = $coarse_20 - 0.005
-let high_20 = $coarse_20 + 0.005
-set low_20 = $&low_20
-set high_20 = $&high_20
-dc V_hold $low_20 $high_20 0.25m
-meas dc park_20 when v(SHAPER_OUT)=$level_20 cross=1
-alter V_hold dc = $&park_20
+alter V_hold dc = $coarse_20
 alter @L_holder[inductance] = 1e9
 alter @C_holder[capacitance] = 1
 alter @V_holder[acmag] = 1

@@ -144,7 +144,17 @@ Operating points that would not converge
    stopped with a too-small time step at ss_cold. The default gmin of 1e-12 S is a
    picoampere at a volt, which is not small beside the holder's 0.1 nA branch, the
    reset's nanoamperes and the plate's 0.27 nA return. With gmin at 1e-15 S for every
-   run, both benches complete at those corners.
+   run, both benches complete at those corners. The injector's operating point then
+   still failed for one code at ss_cold, on a floating node, and 1e14 ohm from every
+   node to ground (10 fA a volt) settles it.
+
+Holder sweeps at ss_hot
+   The stability bench parks the output 10 and 20 mV below VBL by forcing the hold node
+   through 1e12 H. Its DC sweeps of the hold level did not converge at ss_hot from a
+   level that turns the holder's device fully on, nor from a fresh start beside the
+   solution. The sweep now runs down from 1.2 V, where that device is off, in 10 mV
+   steps, and the stability bench runs with gmin at 1e-12 S. Interpolating between the
+   steps lands within about 10 uV of a fine sweep's hold level.
 
 No operating point at zero supply
    ngspice finds no operating point of the whole channel at zero supply at the ss

@@ -99,6 +99,22 @@ def _logged(folder, pattern):
     return found
 
 
+def _logged_value(folder, name):
+    path = os.path.join(folder, "run.log")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {path}: {error}") from error
+    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise measure.MeasureError(f"{path} has {len(found)} values of {name}")
+    try:
+        return float(found[0])
+    except ValueError as error:
+        raise measure.MeasureError(f"unparsed value of {name}: {found[0]}") from error
+
+
 def injector(folder, codes=16):
     charges = _logged(folder, r"code_(\d+)_e")
     missing = [code for code in range(codes) if code not in charges]
@@ -142,6 +158,43 @@ def stability(folder):
     return figures
 
 
+def overshoot(folder, pulse_time=5e-6, dip_window=10e-6):
+    table = measure.read_table(os.path.join(folder, "undershoot.txt"), ["time", "v(shaper_out)"])
+    t, v = table["time"], table["v(shaper_out)"]
+    level = measure.baseline(t, v, pulse_time - 2e-6, pulse_time)
+    inside = (t >= pulse_time) & (t <= pulse_time + dip_window)
+    after = t > pulse_time + dip_window
+    if np.count_nonzero(inside) < 2 or np.count_nonzero(after) < 2:
+        raise measure.MeasureError("the record does not cover the dip and the recovery")
+    dip = level - np.min(v[inside])
+    if dip <= 0:
+        raise measure.MeasureError("the negative charge gave no dip")
+    return {
+        "dip_mv": dip * 1e3,
+        "overshoot_pct": 100.0 * max(np.max(v[after]) - level, 0.0) / dip,
+    }
+
+
+BOLTZMANN_OVER_Q = 8.617333262e-5
+LEAKAGE_NA = 1.0
+
+
+def reset(folder):
+    """Isat of the reset device from its drain-source voltage at the 1 nA leakage.
+
+    In weak inversion I = Isat (1 - exp(-VDS / UT)), so Isat = I / (1 - exp(-VDS / UT)).
+    """
+    vds = _logged_value(folder, "mf_vds_mv") * 1e-3
+    try:
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        raise measure.MeasureError("SIGNOFF_TEMP is missing or not a number") from error
+    thermal = BOLTZMANN_OVER_Q * (temperature + 273.15)
+    if vds <= 0:
+        raise measure.MeasureError(f"Mf's drain-source voltage is {vds * 1e3:.3g} mV, not positive")
+    return {"isat_na": LEAKAGE_NA / (1.0 - np.exp(-vds / thermal))}
+
+
 BENCHES = {
     "noise": noise,
     "linearity": linearity,
@@ -150,6 +203,8 @@ BENCHES = {
     "injector": injector,
     "startup": startup,
     "stability": stability,
+    "overshoot": overshoot,
+    "reset": reset,
 }
 
 

@@ -155,3 +155,34 @@ def test_stability_takes_the_worst_shaper_loop(tmp_path, worst_first):
     (tmp_path / "loop_holder_below_20.txt").unlink()
     with pytest.raises(measure.MeasureError):
         post.stability(str(tmp_path))
+
+
+def test_overshoot_of_a_dip_and_its_recovery(tmp_path):
+    t = np.linspace(0, 80e-6, 8001)
+    dip = -shaped(t, 5e-6, 0.12)
+    recovery = np.where(t > 20e-6, 0.006 * np.exp(-(t - 20e-6) / 20e-6) * (1 - np.exp(-(t - 20e-6) / 2e-6)), 0.0)
+    write(tmp_path / "undershoot.txt", {"time": t, "v(shaper_out)": 0.3 + dip + recovery})
+    figures = post.overshoot(str(tmp_path))
+    assert figures["dip_mv"] == pytest.approx(120.0, rel=1e-3)
+    assert 3.0 < figures["overshoot_pct"] < 5.0
+    write(tmp_path / "undershoot.txt", {"time": t, "v(shaper_out)": 0.3 - dip})
+    with pytest.raises(measure.MeasureError):
+        post.overshoot(str(tmp_path))
+
+
+def test_reset_isat_from_the_drain_voltage(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    thermal = 8.617333262e-5 * 300.15
+    vds_mv = -thermal * math.log(1 - 1 / 2.0) * 1e3
+    (tmp_path / "run.log").write_text(f"mf_vds_mv = {vds_mv}\n")
+    assert post.reset(str(tmp_path))["isat_na"] == pytest.approx(2.0, rel=1e-6)
+    (tmp_path / "run.log").write_text(f"mf_vds_mv = {-vds_mv}\n")
+    with pytest.raises(measure.MeasureError):
+        post.reset(str(tmp_path))
+    (tmp_path / "run.log").write_text("mf_vds_mv = \n")
+    with pytest.raises(measure.MeasureError):
+        post.reset(str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    (tmp_path / "run.log").write_text(f"mf_vds_mv = {vds_mv}\n")
+    with pytest.raises(measure.MeasureError):
+        post.reset(str(tmp_path))
