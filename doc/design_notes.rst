@@ -171,3 +171,13 @@ Bias noise through the preamplifier's mirrors
    moving all three corners to 4 kHz to 199 e. A filter at the bias block's output
    mirrors also worked, but its 9 us time constant pushed the start-up at ss_cold past
    the 50 us limit, so it was not kept.
+
+Reset saturation current under mismatch
+   The reset bench estimates Mf's Isat in the channel from its drain-source voltage at
+   the 1 nA leakage. At ss_cold the worst of 30 mismatch samples gave 1.22 nA, under
+   the 1.29 nA of leakage and signal that Mf must carry, with a sigma of 0.12 nA. The
+   input replica at 1/20 added its offset against VIN to the Mf-to-replica mismatch.
+   At 1/5 (10 uA more from VDDP) the worst sample is 1.24 nA, and with the IB_MF mirror
+   pair grown from 8 to 128 um2 it is 1.26 nA (sigma 0.09 nA). A higher Isat closes the
+   gap only by raising Mf's noise, and the ENC at ss_hot is already 215 e against 220 e,
+   so the row stays open.

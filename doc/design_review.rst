@@ -51,7 +51,7 @@ First review
        raises the parallel noise by 12% and doubles the 200 kHz tail.
      - Budgets redone at ss_hot, Isat lowered to 1.8 nA, and R1, Mpz and the holder
        booked apart.
-     - noise bench at every corner prints ``peaking_us``. Isat is not printed yet.
+     - noise bench at every corner prints ``peaking_us`` and ``isat_na``.
    * - O5
      - minor
      - A single non-inverting stage 2 with a gain of 9.2 is not stable as an
@@ -80,7 +80,8 @@ First review
      - With the restore branch on, the holder loop crossed near 150 kHz with 28 deg.
      - Small-signal crossover of 10 kHz or less, restore branch under 70 kHz.
      - stability bench: holder loop at rest and with the output 10 and 20 mV below
-       VBL, at every corner. The -3,000 e overshoot run is not built yet.
+       VBL, at every corner; overshoot bench with its own row (holder_overshoot,
+       10% at most) at every corner.
    * - L5
      - minor
      - At 500 kHz the tail never returns to VBL, so the holder moves the baseline by
@@ -138,14 +139,16 @@ Second review
      - The strobe is high for 10 us. The plate ramp was measured at 1.1 to 1.6 ms
        over the corners, so the shortest period is 1.7 ms, and the sequencer must
        refuse any shorter PERIOD.
-     - injector bench: two code-15 strobes 1.7 ms apart. The sequencer rule is not
-       built yet.
+     - injector bench: two code-15 strobes 1.7 ms apart (``repeat_ratio``). The
+       sequencer rule is not built yet.
    * - 2
      - Mf's saturation margin at the lowest Isat is about one sigma of Mf-to-replica
        mismatch, and the short count run cannot show it.
-     - Isat and Mf's area chosen so that the lowest corner less 3 sigma still
-       carries 1.29 nA.
-     - Not covered yet: the Isat mismatch run at ss_cold is not built.
+     - Isat raised to 2.0 nA and Mf's area chosen so that the lowest corner less
+       3 sigma of Mf-to-replica mismatch still carries 1.29 nA.
+     - reset bench with its own row (reset_isat, every one of 30 mismatch samples at
+       ss_cold). It still fails: the worst sample gives 1.22 nA, because the input
+       replica's offset adds to the mismatch. Listed as open.
    * - 3
      - Nothing says when the window counters clear, so the tester and the logic can
        disagree on S-curve counts.
