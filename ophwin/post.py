@@ -83,13 +83,17 @@ def dispersion(folder, ramp_start=20e-6):
     return figures
 
 
-def _logged(folder, pattern):
+def _run_log(folder):
     path = os.path.join(folder, "run.log")
     try:
         with open(path) as handle:
-            text = handle.read()
+            return path, handle.read()
     except OSError as error:
         raise measure.MeasureError(f"cannot read {path}: {error}") from error
+
+
+def _logged(folder, pattern):
+    _, text = _run_log(folder)
     found = {}
     for match in re.finditer(rf"^{pattern}\s*=\s*(\S+)\s*$", text, re.M):
         try:
@@ -100,12 +104,7 @@ def _logged(folder, pattern):
 
 
 def _logged_value(folder, name):
-    path = os.path.join(folder, "run.log")
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise measure.MeasureError(f"cannot read {path}: {error}") from error
+    path, text = _run_log(folder)
     found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
     if len(found) != 1:
         raise measure.MeasureError(f"{path} has {len(found)} values of {name}")
