@@ -11,21 +11,21 @@ xdisl SHAPER_OUT VTHL DISC_L IB_DISL VDDA VSSA ophwin_discriminator
 xdish SHAPER_OUT VTHH DISC_H IB_DISH VDDA VSSA ophwin_discriminator
 xinj CODE3 CODE2 CODE1 CODE0 STROBE IN VCAL IB_INJ VDDA VSSA ophwin_injector
 
-* loop breaks, all closed: each L carries the DC and each C brings in a test signal
+* loop breaks, all closed (1 nH, 1e-30 F): each L carries the DC and each C brings in a test signal
 
-L_preamp IN G_PRE 1e-15
+L_preamp IN G_PRE 1e-9
 C_preamp G_PRE drive_preamp 1e-30
 V_preamp drive_preamp VSSA DC 0 AC 0
-L_stage1 PZ G1 1e-15
+L_stage1 PZ G1 1e-9
 C_stage1 G1 drive_stage1 1e-30
 V_stage1 drive_stage1 VSSA DC 0 AC 0
-L_stage2a N2A G2A 1e-15
+L_stage2a N2A G2A 1e-9
 C_stage2a G2A drive_stage2a 1e-30
 V_stage2a drive_stage2a VSSA DC 0 AC 0
-L_stage2b N2B G2B 1e-15
+L_stage2b N2B G2B 1e-9
 C_stage2b G2B drive_stage2b 1e-30
 V_stage2b drive_stage2b VSSA DC 0 AC 0
-L_holder SHAPER_OUT SENSE 1e-15
+L_holder SHAPER_OUT SENSE 1e-9
 C_holder SENSE drive_holder 1e-30
 V_holder drive_holder VSSA DC 0 AC 0
 
@@ -52,7 +52,7 @@ ac dec 20 1 1g
 let loop_mag = mag(-v(IN)/v(G_PRE))
 let loop_phase = 180/pi*cph(-v(IN)/v(G_PRE))
 wrdata loop_preamp.txt loop_mag loop_phase
-alter @L_preamp[inductance] = 1e-15
+alter @L_preamp[inductance] = 1e-9
 alter @C_preamp[capacitance] = 1e-30
 alter @V_preamp[acmag] = 0
 
@@ -64,7 +64,7 @@ ac dec 20 1 1g
 let loop_mag = mag(-v(PZ)/v(G1))
 let loop_phase = 180/pi*cph(-v(PZ)/v(G1))
 wrdata loop_stage1.txt loop_mag loop_phase
-alter @L_stage1[inductance] = 1e-15
+alter @L_stage1[inductance] = 1e-9
 alter @C_stage1[capacitance] = 1e-30
 alter @V_stage1[acmag] = 0
 
@@ -76,7 +76,7 @@ ac dec 20 1 1g
 let loop_mag = mag(-v(N2A)/v(G2A))
 let loop_phase = 180/pi*cph(-v(N2A)/v(G2A))
 wrdata loop_stage2a.txt loop_mag loop_phase
-alter @L_stage2a[inductance] = 1e-15
+alter @L_stage2a[inductance] = 1e-9
 alter @C_stage2a[capacitance] = 1e-30
 alter @V_stage2a[acmag] = 0
 
@@ -88,7 +88,7 @@ ac dec 20 1 1g
 let loop_mag = mag(-v(N2B)/v(G2B))
 let loop_phase = 180/pi*cph(-v(N2B)/v(G2B))
 wrdata loop_stage2b.txt loop_mag loop_phase
-alter @L_stage2b[inductance] = 1e-15
+alter @L_stage2b[inductance] = 1e-9
 alter @C_stage2b[capacitance] = 1e-30
 alter @V_stage2b[acmag] = 0
 
@@ -100,7 +100,7 @@ ac dec 20 1 1g
 let loop_mag = mag(-v(SHAPER_OUT)/v(SENSE))
 let loop_phase = 180/pi*cph(-v(SHAPER_OUT)/v(SENSE))
 wrdata loop_holder.txt loop_mag loop_phase
-alter @L_holder[inductance] = 1e-15
+alter @L_holder[inductance] = 1e-9
 alter @C_holder[capacitance] = 1e-30
 alter @V_holder[acmag] = 0
 
@@ -127,7 +127,7 @@ ac dec 20 1 1g
 let loop_mag = mag(-v(SHAPER_OUT)/v(SENSE))
 let loop_phase = 180/pi*cph(-v(SHAPER_OUT)/v(SENSE))
 wrdata loop_holder_below_10.txt loop_mag loop_phase
-alter @L_holder[inductance] = 1e-15
+alter @L_holder[inductance] = 1e-9
 alter @C_holder[capacitance] = 1e-30
 alter @V_holder[acmag] = 0
 
@@ -140,7 +140,7 @@ ac dec 20 1 1g
 let loop_mag = mag(-v(SHAPER_OUT)/v(SENSE))
 let loop_phase = 180/pi*cph(-v(SHAPER_OUT)/v(SENSE))
 wrdata loop_holder_below_20.txt loop_mag loop_phase
-alter @L_holder[inductance] = 1e-15
+alter @L_holder[inductance] = 1e-9
 alter @C_holder[capacitance] = 1e-30
 alter @V_holder[acmag] = 0
 .endc

@@ -181,3 +181,10 @@ Reset saturation current under mismatch
    pair grown from 8 to 128 um2 it is 1.26 nA (sigma 0.09 nA). A higher Isat closes the
    gap only by raising Mf's noise, and the ENC at ss_hot is already 215 e against 220 e,
    so the row stays open.
+
+Holder loop gain that jumped about
+   With the enlarged input replica, the holder's loop gain at rest at ss_hot jumped
+   between 0.1 and 26 above 100 Hz, so the phase-margin search found crossings down to
+   -360 deg. The breaks that stay closed were 1e-15 H, next to 1e9 H and 1 F in the
+   same matrix, which left the AC solution ill-conditioned. Closed breaks of 1 nH give a
+   smooth loop gain, 86.5 deg at 22 Hz at ss_hot.
