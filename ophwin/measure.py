@@ -4,9 +4,6 @@ import math
 
 import numpy as np
 
-ELECTRON = 1.602176634e-19
-
-
 class MeasureError(ValueError):
     """A waveform or table that cannot give the figure asked for."""
 
@@ -39,7 +36,8 @@ def read_table(path, columns=None):
     return table
 
 
-def _window(t, v, start, stop):
+def window(t, v, start, stop):
+    """The samples of v with start <= t <= stop, at least two of them."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.shape != v.shape or t.size < 2:
@@ -54,13 +52,13 @@ def _window(t, v, start, stop):
 
 def baseline(t, v, start, stop):
     """Time-weighted mean of v over [start, stop]."""
-    tw, vw = _window(t, v, start, stop)
+    tw, vw = window(t, v, start, stop)
     return float(np.trapezoid(vw, tw) / (tw[-1] - tw[0]))
 
 
 def peak(t, v, start, stop):
     """Largest value over [start, stop] and its time, refined by a parabola."""
-    tw, vw = _window(t, v, start, stop)
+    tw, vw = window(t, v, start, stop)
     index = int(np.argmax(vw))
     if 0 < index < len(vw) - 1:
         t0, t1, t2 = tw[index - 1:index + 2]
@@ -116,12 +114,6 @@ def rising_edges(t, v, threshold):
         raise MeasureError("too few points to count edges")
     above = v > threshold
     return int(np.count_nonzero(above[1:] & ~above[:-1]))
-
-
-def charge(t, i, start, stop):
-    """Integral of a current over [start, stop], in coulombs."""
-    tw, iw = _window(t, i, start, stop)
-    return float(np.trapezoid(iw, tw))
 
 
 def enc_electrons(noise_rms_volts, gain_volts_per_electron):

@@ -60,10 +60,8 @@ def ripple(folder, start=30e-6, stop=70e-6):
     gain, _, _ = _calibration(table)
     t = table["time"]
     level = measure.baseline(t, table["v(shaper_out)"], start - 5e-6, start)
-    inside = (t >= start) & (t <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise measure.MeasureError("the record does not cover the ripple")
-    shift = np.max(np.abs(table["v(shaper_out)"][inside] - level))
+    _, rippled = measure.window(t, table["v(shaper_out)"], start, stop)
+    shift = np.max(np.abs(rippled - level))
     late = t >= start - 5e-6
     return {
         "shift_e": shift / gain,
@@ -161,11 +159,11 @@ def overshoot(folder, pulse_time=5e-6, dip_window=10e-6):
     table = measure.read_table(os.path.join(folder, "undershoot.txt"), ["time", "v(shaper_out)"])
     t, v = table["time"], table["v(shaper_out)"]
     level = measure.baseline(t, v, pulse_time - 2e-6, pulse_time)
-    inside = (t >= pulse_time) & (t <= pulse_time + dip_window)
+    _, dipped = measure.window(t, v, pulse_time, pulse_time + dip_window)
     after = t > pulse_time + dip_window
-    if np.count_nonzero(inside) < 2 or np.count_nonzero(after) < 2:
-        raise measure.MeasureError("the record does not cover the dip and the recovery")
-    dip = level - np.min(v[inside])
+    if np.count_nonzero(after) < 2:
+        raise measure.MeasureError("the record does not cover the recovery")
+    dip = level - np.min(dipped)
     if dip <= 0:
         raise measure.MeasureError("the negative charge gave no dip")
     return {

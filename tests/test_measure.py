@@ -72,13 +72,6 @@ def test_rising_edges_count_only_upward_crossings():
     assert measure.rising_edges(t, np.linspace(1, 0, 951), 0.5) == 0
 
 
-def test_charge_of_a_known_current():
-    t = np.linspace(0, 1e-6, 1001)
-    i = np.where((t > 0.2e-6) & (t < 0.3e-6), 1e-6, 0.0)
-    assert measure.charge(t, i, 0, 1e-6) == pytest.approx(1e-13, rel=2e-2)
-    assert measure.charge(t, -i, 0, 1e-6) == pytest.approx(-1e-13, rel=2e-2)
-
-
 def test_enc_from_noise_and_gain():
     assert measure.enc_electrons(8e-3, 40e-6) == pytest.approx(200.0)
     with pytest.raises(measure.MeasureError):
