@@ -1,9 +1,10 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/ophwin.toml
+BLOCKS  := signoff/ophwin_preamp.toml signoff/ophwin_shaper.toml signoff/ophwin_injector.toml
 CORNER  ?= tt
 VVP     := build/rtl/ophwin_counters.vvp
 
-.PHONY: all rtl count leakage train bench-% test signoff crossings clean
+.PHONY: all rtl count leakage train bench-% test signoff blocks crossings clean layout reduced
 
 all: rtl
 
@@ -33,8 +34,32 @@ bench-%: rtl
 test: rtl
 	python3 -m pytest -q tests
 
-signoff: rtl
-	$(SIGNOFF) run $(CONFIG)
+signoff: rtl reduced
+	status=0; for config in $(CONFIG) $(BLOCKS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+# each drawn block's own row at one corner
+blocks: reduced
+	$(SIGNOFF) sim signoff/ophwin_preamp.toml noise --corner $(CORNER) -j 1 --out build/blocks/preamp
+	$(SIGNOFF) sim signoff/ophwin_shaper.toml ripple --corner $(CORNER) -j 1 --out build/blocks/shaper
+	$(SIGNOFF) sim signoff/ophwin_injector.toml injector --corner $(CORNER) -j 1 --out build/blocks/injector
+
+# drawn cells, from their Magic scripts
+LAYOUTS = ophwin_injector ophwin_preamp ophwin_shaper
+
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/$*.layout.log 2>&1
+	grep -E 'DRC_TOTAL|NET_CLASH_TOTAL' build/$*.layout.log
+
+# Magic's extraction with parallel fingers and resistor segments merged, for simulation
+reduced: layout
+	mkdir -p build/reduced
+	for cell in $(LAYOUTS); do \
+	    $(SIGNOFF) extract -D reduced= signoff/$$cell.toml $$cell && \
+	    python3 -m ophwin.reduce build/extracted/$$cell.spice build/reduced/$$cell.spice || exit 1; \
+	done
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI:
 # one run folder and one thread a run, JOBS runs at a time.
@@ -52,3 +77,4 @@ crossings: rtl
 
 clean:
 	rm -rf build
+

@@ -27,7 +27,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(SHAPER_OUT) v(DISC_L) v(DISC_H) v(VTHL) v(VTHH)
-tran 20n 62u
+tran 20n 62u 0 50n
 wrdata ramp.txt v(SHAPER_OUT) v(DISC_L) v(DISC_H) v(VTHL) v(VTHH)
 .endc
 .end

@@ -29,7 +29,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(SHAPER_OUT)
-tran 5n 250u
+tran 5n 250u 0 20n
 wrdata peaks.txt v(SHAPER_OUT)
 .endc
 .end

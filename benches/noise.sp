@@ -29,7 +29,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(SHAPER_OUT) i(Vmf_drain)
-tran 5n 15u
+tran 5n 15u 0 20n
 wrdata pulse.txt v(SHAPER_OUT)
 meas tran mf_current avg i(Vmf_drain) from=1u to=4u
 let isat_na = -mf_current * 1e9

@@ -18,7 +18,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(SHAPER_OUT)
-tran 10n 80u
+tran 10n 80u 0 50n
 wrdata undershoot.txt v(SHAPER_OUT)
 .endc
 .end

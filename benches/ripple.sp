@@ -27,7 +27,7 @@ set wr_singlescale
 set wr_vecnames
 save v(SHAPER_OUT) v(DISC_L)
 stop when time > 20u
-tran 5n 80u
+tran 5n 80u 0 20n
 meas tran cal_base avg v(SHAPER_OUT) from=3u to=5u
 meas tran cal_peak max v(SHAPER_OUT) from=5u to=12u
 let gain_v = (cal_peak - cal_base) / 9000

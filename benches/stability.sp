@@ -31,9 +31,12 @@ Ip_holder VSSA SHAPER_OUT DC 0 AC 0
 Icharge VSSA IN PULSE(0 {9000*electron/10n} 1u 1n 1n 9n 1)
 
 * parks the output below VBL for the holder's states: the hold node is forced at DC
-* through 1e12 H, which is open at the loop's frequencies
+* through 1e12 H, which is open at the loop's frequencies. Between those runs 100 Gohm
+* ties the hold node to 0.6 V: the free hold node gives no operating point at ss_cold,
+* and 1 Gohm gives none at ss_hot. Against the holder loop's conductance of about 1 uS
+* the tie moves the rest level by a few microvolts.
 V_hold hold_force VSSA DC 0.6
-R_hold hold_force hold_series 1e15
+R_hold hold_force hold_series 1e11
 L_hold hold_series xshp.hold 1e12
 
 * The holder's sweeps do not converge at ss_hot with the low gmin of the other benches;
@@ -178,10 +181,14 @@ let ti_im = imag(ti)
 wrdata loop_holder_below_20_i.txt ti_re ti_im
 alter Ip_holder acmag = 0
 
-* closed-loop response, with the hold node free again
-alter R_hold = 1e15
+* closed-loop response, with the hold node tied by 100 Gohm again
+* The 1e12 H choke stalls the transient's first step, so it goes to 1 uH here: the tie
+* to 10 pF is then a 1 s time constant against the 9 us run.
+alter V_hold dc = 0.6
+alter R_hold = 1e11
+alter L_hold = 1u
 save v(xpre.out) v(xshp.out1) v(SHAPER_OUT)
-tran 1n 9u 0 1n
+tran 1n 9u 0 5n
 wrdata step.txt v(xpre.out) v(xshp.out1) v(SHAPER_OUT)
 .endc
 .end

@@ -22,7 +22,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v.xch.vib_pre#branch v.xch.vib_mf#branch v.xch.vib_shp#branch v.xch.vib_disl#branch v.xch.vib_dish#branch v.xch.vib_inj#branch
-tran 10n 150u
+tran 10n 150u 0 50n
 wrdata startup.txt v.xch.vib_pre#branch v.xch.vib_mf#branch v.xch.vib_shp#branch v.xch.vib_disl#branch v.xch.vib_dish#branch v.xch.vib_inj#branch
 .endc
 .end

@@ -8,21 +8,22 @@ XMLADDER VCAL IB VDDA VDDA sky130_fd_pr__pfet_01v8 W=40 L=4 nf=10 ad=11.6 as=11.
 
 * ladder, 15 steps of 1.2 kohm (12 mV at 10 uA), tap 0 is VSSA
 * Every step is the same resistor with its head on the upper end, so the heads add to every step alike.
-XR1 T1 VSSA VSSA sky130_fd_pr__res_high_po w=2 l=6.17
-XR2 T2 T1 VSSA sky130_fd_pr__res_high_po w=2 l=6.17
-XR3 T3 T2 VSSA sky130_fd_pr__res_high_po w=2 l=6.17
-XR4 T4 T3 VSSA sky130_fd_pr__res_high_po w=2 l=6.17
-XR5 T5 T4 VSSA sky130_fd_pr__res_high_po w=2 l=6.17
-XR6 T6 T5 VSSA sky130_fd_pr__res_high_po w=2 l=6.17
-XR7 T7 T6 VSSA sky130_fd_pr__res_high_po w=2 l=6.17
-XR8 T8 T7 VSSA sky130_fd_pr__res_high_po w=2 l=6.17
-XR9 T9 T8 VSSA sky130_fd_pr__res_high_po w=2 l=6.17
-XR10 T10 T9 VSSA sky130_fd_pr__res_high_po w=2 l=6.17
-XR11 T11 T10 VSSA sky130_fd_pr__res_high_po w=2 l=6.17
-XR12 T12 T11 VSSA sky130_fd_pr__res_high_po w=2 l=6.17
-XR13 T13 T12 VSSA sky130_fd_pr__res_high_po w=2 l=6.17
-XR14 T14 T13 VSSA sky130_fd_pr__res_high_po w=2 l=6.17
-XR15 VCAL T14 VSSA sky130_fd_pr__res_high_po w=2 l=6.17
+* w=2.85 is a width that Magic's res_high_po generator draws, and l=9.3 keeps the 1.2 kohm.
+XR1 T1 VSSA VSSA sky130_fd_pr__res_high_po w=2.85 l=9.3
+XR2 T2 T1 VSSA sky130_fd_pr__res_high_po w=2.85 l=9.3
+XR3 T3 T2 VSSA sky130_fd_pr__res_high_po w=2.85 l=9.3
+XR4 T4 T3 VSSA sky130_fd_pr__res_high_po w=2.85 l=9.3
+XR5 T5 T4 VSSA sky130_fd_pr__res_high_po w=2.85 l=9.3
+XR6 T6 T5 VSSA sky130_fd_pr__res_high_po w=2.85 l=9.3
+XR7 T7 T6 VSSA sky130_fd_pr__res_high_po w=2.85 l=9.3
+XR8 T8 T7 VSSA sky130_fd_pr__res_high_po w=2.85 l=9.3
+XR9 T9 T8 VSSA sky130_fd_pr__res_high_po w=2.85 l=9.3
+XR10 T10 T9 VSSA sky130_fd_pr__res_high_po w=2.85 l=9.3
+XR11 T11 T10 VSSA sky130_fd_pr__res_high_po w=2.85 l=9.3
+XR12 T12 T11 VSSA sky130_fd_pr__res_high_po w=2.85 l=9.3
+XR13 T13 T12 VSSA sky130_fd_pr__res_high_po w=2.85 l=9.3
+XR14 T14 T13 VSSA sky130_fd_pr__res_high_po w=2.85 l=9.3
+XR15 VCAL T14 VSSA sky130_fd_pr__res_high_po w=2.85 l=9.3
 
 * code inverters, minimum size
 XMCODEN0 CODEB0 CODE0 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -56,7 +56,6 @@ XR1G r1f r1g VSSA sky130_fd_pr__res_high_po w=0.35 l=100
 XR1H r1g r1h VSSA sky130_fd_pr__res_high_po w=0.35 l=100
 XR1I r1h r1i VSSA sky130_fd_pr__res_high_po w=0.35 l=100
 XR1J r1i out1 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
-Cwire_out1 out1 VSSA 10f
 
 * stage 2a: inverting about VIN_REP
 * Gain and time constant sit below 4.3 and 0.4 us because the amplifier
@@ -74,7 +73,6 @@ XR2AF7 r2af6 r2af7 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
 XR2AF8 r2af7 out2a VSSA sky130_fd_pr__res_high_po w=0.35 l=100
 XC2A N2A out2a sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF
 xamp2a VIN_REP G2A out2a vbn IB_SHP VDDA VSSA ophwin_shaper_amp k1=2 k2=1 cc=15.8 rz=30 $ unity-gain crossover near 16 MHz
-Cwire_out2a out2a VSSA 10f
 
 * baseline follower for the stage 2b reference divider
 XBT bt IB_SHP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA tail
@@ -126,10 +124,10 @@ XPR nr pn VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.4 L=4 nf=1 ad=0.41 as=0.41 pd=3.
 XNR nr nr VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.4 L=4 nf=1 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ diode for the holder nMOS line
 
 * hold capacitor and the device that feeds SUM
-* The slow branch runs on about 90 pA, so a picoampere of leakage at the
-* hold node moves the baseline by about 0.5 mV. The hold capacitor is
+* The hold node is fed by nanoamperes and picoamperes, so a picoampere of leakage
+* there moves the baseline by a fraction of a millivolt. The hold capacitor is
 * therefore MIM and not a thin-oxide MOS capacitor.
-XCH hold VDDA sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6 $ 10 pF, sets both holder rates
+XCH hold VDDA sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6 $ 10 pF, sets the holder's rates
 XMH1 mh hold VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two L = 20 devices in series for low gm and noise
 XMH2 SUM hold mh VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ second half of the long device
 
@@ -137,31 +135,86 @@ XMH2 SUM hold mh VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 p
 * when the strip leakage is near zero.
 XMK SUM nr VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 10 nA standing sink
 
-* slow branch: 90 pA transconductor into the hold node
+* restore: a one-sided transconductor
+* Only the sense device's current above that of its VBL twin (mirrored through fd)
+* raises the hold node, so the branch answers undershoot alone and its knee sits at
+* the pair's own balance. A constant pull-down of about 85 pA sets how far the hold
+* node moves during a pulse above VBL, and at rest the branch returns exactly that.
+* After each pulse z and pd must climb back from the rail before the branch acts
+* again. They are kept to a few femtofarads with narrow devices, so that this takes
+* about a microsecond at the rest current of about 16 nA. The 1:192 mirror keeps the
+* restore current of a deep undershoot small, so the hold node cannot be driven far
+* past its level (the overshoot row). A cascode that capped the current instead put
+* the noise of its bias line nr into the hold node (ENC 248 e against 179 e without it).
+XPF ft IB_SHP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA tail
+XF1 z SENSE ft VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 64 um2, about 1.6 mV of offset
+XF2 fd VBL ft VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XF1
+XFD fd fd VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=10 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 80 um2 for about 0.5% mirror error
+XFM z fd VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=10 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XFD
+XND z z VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow for a high current density
+XNM pd z VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1:8 by length
+XPD pd pd VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow for a high current density
+XPM hold pd VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=12 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1:24, 1:192 in all, sets the holder loop gain
+XKP pd dn VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 90 pA keeper, so XPD is never fully off
+
+* constant pull-down of the hold node, less the keeper's share through XPM
 XNS ps nr VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 10 nA into XPS
 XPS ps ps VDDA VDDA sky130_fd_pr__pfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide diode in weak inversion
-XPT1 pt ps VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L = 40 in all, about 90 pA of tail
-XPT2 st ps pt VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ second half of the tail device
-XS1 hold SENSE st VDDA sky130_fd_pr__pfet_01v8 W=4 L=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 48 um2 for about 1 mV of offset
-XS2 sd VBL st VDDA sky130_fd_pr__pfet_01v8 W=4 L=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XS1
-XSN1A sd sd sn1 VSSA sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L = 40 stack for output resistance
-XSN1B sn1 sd VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lower half of the stack
-XSN2A hold sd sn2 VSSA sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XSN1A
-XSN2B sn2 sd VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XSN1B
+XPT1 pt ps VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L = 40 in all, about 90 pA
+XPT2 dn ps pt VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ second half
+XDN1 dn dn VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode for the pull-down
+XDN2 hold dn VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 copy into the hold node
 
-* Fast restore. The pair steers its tail, and only the part of the sense
-* current above 4/7 of the tail (the sense gate 10 mV below VBL) reaches the
-* diode at z. An eighth of it is mirrored into the hold node.
-XPF ft pn VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.4 L=4 nf=1 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ about 110 nA tail
-XF1 z SENSE ft VDDA sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sense side
-XF2 VSSA VBL ft VDDA sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VBL side, drain to VSSA
-XNREF z nr VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.8 L=4 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ 4/7 of the tail, sets the 10 mV knee
-XND z z VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the excess above the knee
-XNM pd z VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:2 copy of XND
-XPD pd pd VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode for the output mirror
-XPM hold pd VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:4 copy, fast loop crossover near 10 kHz
+* pulse detector
+* The sense side has four units and the VBL side three, so the detector trips about
+* nUT ln 4/3 (10 mV) above VBL with no reference of its own. The units share one
+* geometry, because devices of W = 5 and 7 um fall in model bins whose thresholds
+* differ by more than that offset. The detector drives the time-out below. It does
+* not gate the 85 pA pull-down: a switch in the pull-down's source took the charge of
+* that node out of the hold node at every pulse, which moved the 1 ms train further
+* than the pull-down itself.
+XDT dt IB_SHP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA tail
+XD1A dd SENSE dt VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sense side, four units
+XD1B dd SENSE dt VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD1C dd SENSE dt VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD1D dd SENSE dt VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD2A dq VBL dt VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VBL side, three units
+XD2B dq VBL dt VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD2C dq VBL dt VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDM1 dd dd VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load, 16 um2
+XDM2 dq dd VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XDM1
+XDC quiet dq VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gain stage
+XDL quiet IB_SHP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 0.25 uA load
 
-* Keep pd at VDDA while the branch is idle. Without this bleed the mirror
-* passes the leakage of XNM into the hold node, which shifts the baseline.
-XPX pd ps VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1 pA, a tiny fraction of the fast current
+* time-out
+* An output that stays above the trip level for about 60 us is no pulse but a
+* baseline far too high (after power-up, or after a long overload). Random pulses
+* at 200 kHz keep it above the trip for 20 us now and then, but not for 60 us. The 20 nA
+* pull-down below then brings it back, at 2 mV/us of hold node, until the output
+* falls below the trip.
+XTC late pn VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ charging current
+XTR late quiet VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clears the time-out below the trip
+XCTO late VSSA sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.35 pF, about 60 us
+XIP1 lateb late VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long devices limit the current of the slow input
+XIN1 lateb late VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIP2 ready lateb VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIN2 ready lateb VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIP3 busy quiet VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIN3 busy quiet VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* strong pull-down with a floor
+* A pMOS pair compares the hold node with the replica XHR and hands its 20 nA to the
+* pull-down mirror only while the hold node is above the replica level, so the pull-down
+* fades within a few nUT there. XMH carries about 150 nA at that level, well short of
+* the state where stage 1 saturates and the loop's sign turns.
+XCT ct pn VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 20 nA
+XCA VSSA hold ct VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the tail once hold falls below the floor
+XCB cm hr ct VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XCA
+XCM1 cm cm VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode of the pull-down mirror
+XCM2 sa cm VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1:1 copy
+XSS hold busy sc VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on while tripped
+XSR sc ready sa VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ and past the time-out
+XHR1 hr1 hr VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ replica of XMH1
+XHR2 hr hr hr1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ replica of XMH2, diode
+XHN hr nr VSSA VSSA sky130_fd_pr__nfet_01v8 W=2.1 L=4 nf=1 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ sets the floor about 200 mV under the rest level at tt
 .ends ophwin_shaper

@@ -66,6 +66,53 @@ Isat spread under mismatch
    units, which gives 5.3%. The input device itself (280 um2) now sets most of the
    replica offset.
 
+Open Mf gates in the first layout
+   Six units of the Mf array extracted with floating gates. Each unit drops its gate on
+   metal3 to the row's GATE track, but the track started at the leftmost replica drain,
+   to the right of those units. The track now starts at the leftmost gate or drain of
+   the row.
+
+Open spines in the first layout
+   LVS left VBN, VCASN and several other nets unmatched. Channel runs that ended on a
+   metal3 spine had no via2 there, because the script only placed vias at the ends of
+   drops. Every run that ends on a spine now gets its own via2.
+
+ENC of the preamplifier alone
+   The preamplifier's own configuration reads the current that the PZ network sends
+   into the shaper's summing node, through a 0 V source, and weights its .noise
+   spectrum in Python with three real poles at 0.4 us, which on that already
+   differentiated current are the CR-(RC)^2 of 0.8 us peaking. A first version held
+   the summing node at VIN_REP through that source, and signoff refused it because
+   the deck never used VDDA, which the corners set. The summing node is now the
+   shaper's own, as in the channel, and the bench reads 167.7 e at tt against the
+   channel noise bench's 174.3 e (both schematic), because only the shaper noise that
+   reaches the summing-node current (28.6 e) enters it, while the channel also carries
+   stage 1's output noise, stages 2a and 2b and the holder (65.8 e in all).
+
+XCPB connected as an off transistor
+   The load gate filter's capacitor XCPB had its drain on PBF and its gate, source and
+   body on VDDP, so it was an off pMOS, and PBF was filtered by little more than the
+   loads' own gate capacitance. The layout showed it, because XCPB was the only filter
+   capacitor with no gate on its filter node. Its gate is now on PBF, with drain,
+   source and body on VDDP, as XCVBN and XCVCASN are on their nodes. XRPB's own noise at
+   the shaper output fell four-fold, yet the channel noise bench moved from 174.3 e to
+   174.8 e at tt. The noise of the bias generator and of XPBIAS rose by a quarter (the
+   bias group from 41.1 to 43.2 e), because noise on IB_PRE reaches the output both
+   through the loads and through the sink's VBN filter, with opposite signs, and the
+   load path had been cancelling part of the sink path. Sources that reach the sink
+   alone (XPSINKB, XNSINKD, XRVBN) did not move. The preamplifier's own bench reads
+   170.5 e before and 170.6 e after at ss_hot.
+
+Holder's second state under the extracted preamplifier
+   With the fixed XCPB, the preamplifier's own bench on the extracted netlist stopped
+   at ss_hot on a too-small time step 12.6 ns into the transient. Its operating point
+   had the shaper's hold node at 0 V and the summing node at 77 mV, the holder's second
+   state (see the Shaper entries). The same bench converged there before the fix
+   (172.9 e, extracted), and the preamplifier's DC levels are the same in both, so the
+   fix only moved the solver onto another path. The bench now sets a nodeset of 0.54 V
+   on the hold node, which gives 173.0 e at ss_hot (extracted). That run was made with
+   the holder as it stood then; the holder has changed since (see the Shaper entries).
+
 Shaper
 ------
 
@@ -114,6 +161,38 @@ Stage-1 amplifier noise
    7 of 10 high counts), because its 4 uA output stage was starved while the first stage
    slewed. An 8 uA output stage (k2=2) cured the glitch but moved the loop's crossover to
    33 MHz with 48 deg of margin, so k1=8 with k2=1 is kept.
+
+Ripple bench that railed at ss_hot
+   The shaper's own ripple bench first drew the 19 nA of PZ current out of the summing
+   node with an ideal source and nothing else at DC. At ss_hot the operating point then
+   put the summing node at 77 mV and the output at 1.68 V, and the transient stopped at
+   57 ns. Mpz's conductance at 1 nA (about 0.6 uS, 1.6 Mohm) from the summing node to
+   VIN_REP gives the node the DC path it has in the channel, and the bench converges
+   at every corner.
+
+Estimated wire loads in the drawn shaper
+   LVS refused the shaper's schematic because of Cwire_out1 and Cwire_out2a, the 10 fF
+   estimates of the first channel, which no layout can draw. Once the cell was drawn they
+   were removed, because the extracted netlist carries the real wiring. The ripple bench
+   at tt moved from 40.149 to 40.144 uV/e of gain on the schematic.
+
+Output coupled into the summing node
+   The first floorplan put XC1, XC2A and XC2B at the top of the cell, so the spines of SUM
+   and OUT ran side by side for about 370 um. The extracted netlist held 21.6 fF from OUT
+   to SUM, which is 5% of C1 and closes a loop through all three stages. The capacitors
+   now sit next to the resistors they meet (the XCC above the zero resistors, the stage
+   capacitors below the stage resistors), so the outputs end at the resistor band.
+   SUM, G1, N2A, G2A, N2B and G2B take the outer spine lanes. An empty lane between
+   them and the next spine was not enough: SUM still took 5.4 fF from dq, the detector
+   node that swings about a volt when a pulse trips it, along 150 um of spines 1.4 um
+   apart. The lanes beside every such spine and the spare track slots beside its tracks
+   now carry VSSA shields. OUT to SUM is 0.12 fF and dq to SUM 0.07 fF.
+
+Via stacks too close to a MIM
+   Magic reported capm.11 at the plate contacts of the MIM devices. Metal3 that is not
+   part of a bottom plate must stay 1.2 um away from the plate grown by 0.14 um, and the
+   via stacks of the top plates were 0.85 um from the capacitor. They now sit 1.45 um
+   above it and 1.85 um below it.
 
 Discriminator
 -------------
@@ -174,6 +253,33 @@ Charge read from the saved current
    Integrating the saved input current with ``meas ... integ`` was off by up to
    100 e, because of trapezoidal ringing on the switch edges. The benches now let
    the simulator integrate the current on 1 fF through a current-controlled source.
+
+Ladder width that Magic cannot draw
+   The ladder's res_high_po units were w=2, which Magic's generator does not draw (it
+   draws w = 0.35, 0.69, 1.41, 2.85 and 5.73). They are now w=2.85 and l=9.3, which
+   keeps each step at 1,202 ohm within 0.1% at every resistor corner. The head is a
+   smaller share of the wider unit and has no temperature coefficient in the model, so
+   the step's temperature coefficient rose from 409 to 429 ppm/C at tt, while the step
+   (747.06 to 747.26 e) and the INL (0.30 e) barely moved (injector bench, schematic).
+
+Injector bench at a 2 ns step
+   The injector's own bench ran its 16 codes of 15 us each with a 2 ns step limit,
+   which took about 180 s of CPU at tt. With a 0.5 us limit, where the source edges
+   still set breakpoints, a corner takes 11 s, and codes 0 and 15 agree with the 2 ns
+   runs within 0.03 e.
+
+Hold capacitor's bottom plate left open
+   The first extraction of the drawn injector had one net more than the schematic:
+   CHOLD's bottom plate. Only the metal4 plate wiring had been drawn, and the metal3
+   bottom plate touched nothing else. Three via stacks now take it down to the guard
+   ring on metal1, and LVS matches.
+
+Gate contacts under the metal1 minimum area
+   Each tap switch has a gate contact at both ends, so that both switches of a pair are
+   the same cell, but only one end goes to a gate line. The other contact's metal1
+   (0.29 by 0.23 um) failed met1.6, and the unused contacts are now grown to 0.29 by
+   0.32 um. In the same run, the PLATE via stack stood 0.8 um from CHOLD's capm, where
+   capm.11 asks for 1.34 um to metal3 of another net, and CHOLD was moved 1 um right.
 
 Channel benches
 ---------------
@@ -297,29 +403,111 @@ Pole-zero residual from the preamplifier's finite gain
    With 19 copies of Mf against the 20 of Cf the level 5 us after the pulse was -8 e at
    tt and +36 e at ss_hot, where most of it is the shaped pulse's own tail.
 
-Baseline that follows the pulse rate (open)
-   A 1 ms train of the count bench's pulses at 200 kHz (``make train``) moves the
+Baseline that followed the pulse rate
+   A 1 ms train of the count bench's pulses at 200 kHz (``make train``) moved the
    baseline before pulse 199 by -396 e at tt and -143 e at ss_hot. The slow branch's
-   pair saturates on every pulse, so each pulse pulls the hold node with half of its
-   tail, while the quiet time between pulses pulls back only in proportion to a small
-   error. A holder that blanks the slow branch while a pulse is present was built and
-   tried: a detector pair with its VBL side at half width trips about 25 mV above VBL,
-   the blank lasts about 1 us past the detector, a blank longer than 25 us is lifted,
-   and a power-up timer keeps a 60 nA start-up transconductor on for the first 600 to
-   1,200 us. It held the 1 ms train to -17 e at tt and +53 e at ss_hot, and the
-   baseline settled within 100 e of VBL 180 to 380 us after the rails. It did not land,
-   because ngspice then found no operating point of the channel at ss_cold (count and
-   overshoot benches) nor in 10 of 30 dispersion samples at tt. The detector and the
-   blank it drives were shown to be the cause, since the same netlist converges with
-   the detector's tail switched off. The independent review of that holder found two
-   more faults (R2 and R3 in the design review), so the next attempt must also restart
-   the time-out on every detector fall and keep the slow pair's offset out of the hold
-   node while blanked.
+   pair saturated on every pulse, so each pulse pulled the hold node with half of its
+   tail, while the quiet time between pulses pulled back only in proportion to a small
+   error, and the fast branch took over only 10 mV below VBL. Four holders were tried,
+   each with the train at tt.
 
-Holder's second state at ss with nominal passives (open)
+   #. A holder that blanked the slow branch while a pulse was present, with a power-up
+      timer and a start-up transconductor: -17 e at tt and +53 e at ss_hot, but ngspice
+      found no operating point of the channel at ss_cold (count and overshoot benches)
+      nor in 10 of 30 dispersion samples, and the review found two more faults (R2 and
+      R3). It did not land.
+   #. The fast branch's knee moved from 10 mV to about 3 mV below VBL: -193 e. Its knee
+      is a ratio of a narrow nMOS to a pMOS tail, which does not scale with W at
+      W = 0.73 um, so the knee stayed several millivolts out.
+   #. The slow pair removed, and the fast branch made one-sided with its knee at the
+      pair's own balance (the VBL side's current mirrored and subtracted), against a
+      constant 90 pA pull-down: -320 e. During each pulse the rectifying node and the
+      output mirror's gate ran to the rails, and at 1 nA of rest current they needed
+      about 10 us to return, longer than the 5 us between pulses.
+   #. The same one-sided branch on a 2 uA pair, with narrow short devices at the
+      rectifying node and the mirror gate and a 90 pA keeper on the mirror: -48, -37
+      and -40 e before pulses 5, 50 and 199 at tt, and the hold node moved by 0.1 mV
+      over the train. This one is kept.
+
+Detector offset from model bins
+   The pulse detector's offset was first made with a sense device of W = 7 um against
+   5 um on the VBL side. At tt the pair balanced within 1 mV of VBL instead of 12 mV
+   above it, so the detector sat at its trip point at rest. The two widths fall in
+   model bins with different thresholds. The sides are now four and three units of one
+   geometry (10 mV), each unit 8 um2 and the mirror load 16 um2, so that mismatch
+   leaves the trip level several sigma above the rest level.
+
+Operating point lost with a floor clamp
+   The first time-out came with a clamp (XCL) that was to hold the hold node above the
+   strong pull-down's floor. Gmin stepping, source stepping and true gmin stepping all
+   failed, and the transient fallback settled with the output 1 V above VBL and the
+   pull-down gated. Once the clamp had gone, dynamic gmin stepping converged at tt and
+   ss_cold. A hold-off after each trip, coupled through a capacitor, was also tried and
+   dropped, because the rising edge of the detector output reset it at the end of every
+   pulse, and the strong pull-down then fired for up to 1 us after the pulse.
+
+Floor clamp that held the output up
+   The same clamp held the output 25 mV above VBL at rest, because the replica that sets
+   the floor carried less than XMH does at rest, so the floor lay above the hold node.
+   The floor is now a pMOS pair that compares the hold node with the replica, which is
+   set about 200 mV under the hold node's rest level at tt, and hands the pull-down
+   current to VSSA below it. A cascode (XSF) tried before it was no floor at all, since
+   its source follows the hold node down once it leaves saturation.
+
+Power-up preset released too early
+   A power-up preset was tried first: a timer held the hold node on a diode-connected
+   replica of XMH carrying 60 nA, so that the output would start below VBL, where the
+   restore branch is fast. With a timer of about 15 us the output swung with the
+   preamplifier's own settling and stuck 550 mV above VBL from 240 us on. With about
+   250 us it came up from below at the release, overshot to 190 mV above VBL, and was
+   still 127 mV high at 1.4 ms, because only the pull-down acts above VBL. The preset
+   was dropped for the time-out and its 20 nA pull-down, which corrects a high output
+   whenever it lasts, so the preamplifier's settling no longer matters.
+
+Time-out cleared by the restore node
+   Clearing the time-out only below the restore branch's knee, from the node z, was
+   tried so that the strong pull-down would take the output all the way down. At
+   ss_cold, z rests at 0.52 V, which did not hold the time-out cleared against its
+   charging current, and the strong pull-down fired after the overshoot bench's charge
+   (55.7%). The time-out is cleared below the detector's trip level again, and the trip
+   moved from 14 to 10 mV, which brings the power-up at ss_cold from 1,050 to 817 us.
+
+Overshoot at ss_cold and the train
+   After the overshoot bench's -3,000 e charge the output came back 13.2% above VBL at
+   ss_cold, against the 10% row. During the 2 us dip the restore branch ran at its
+   ceiling of the pair current over 128, about 15 nA, and raised the hold node by about
+   3 mV. A 1 uA pair with a 1:24 mirror gave 7.7%, but the 1 ms train then reached
+   -123 e at tt and -159 e at ss_hot. XNC now caps the mirror current near 80 nA (5 nA
+   into the hold node), which sets the overshoot, and the pair's current sets the
+   loop gain apart from it. With 2 uA and the 1:16 mirror the train reached -107 e at
+   ss_hot; with 4 uA it gives -45, -65 and -63 e at tt and +39, -45 and -74 e at
+   ss_hot before pulses 5, 50 and 199, and the overshoot is 2.6% at ss_cold.
+
+Noise from the restore-current ceiling
+   The channel's clean-clone run with the 4 uA pair and XNC gave an ENC of 231.5 to
+   281.0 e over the corners, against 220 e. The noise bench at tt (preamplifier
+   extracted) gave 248 e with XNC and 178.6 e without it; a 1 uA pair with XNC gave
+   204.8 e. XNC's gate is the bias line nr, and as the mirror's cascode it put nr's noise
+   into the hold node. The cause inside nr was not traced further. XNC was removed, and
+   the 1 uA pair with a 1:192 mirror (XPM L = 12 um) went back in. Noise bench at tt:
+   180.1 e. Overshoot at ss_cold: 7.1%. 1 ms train at tt: -45.5, -94.7 and -104.2 e before
+   pulses 5, 50 and 199, so the train misses by 4 e at pulse 199. The train at ss_hot
+   was not run with this setting.
+
+Stability bench without an operating point at ss_cold and ss_hot
+   With the 1:192 holder the stability bench found no operating point at ss_cold while
+   the hold node was free. Tying the hold node to 0.6 V through 1 Gohm cured ss_cold but
+   lost the operating point at ss_hot. With 100 Gohm both converge. Against the holder
+   loop's conductance of about 1 uS, the tie moves the rest level by microvolts. The
+   closed-loop transient then stalled on its first step with the 1e12 H choke, so the
+   choke is set to 1 uH for that run. Stability bench (schematic): holder margin 85.6
+   degrees at tt, 86.9 at ss_hot and 83.8 at ss_cold; shaper 75.8, 83.0 and 82.0
+   degrees.
+
+Holder's second state at ss with nominal passives
    At ss, 0 C and 1.71 V with nominal passives (a crossing, ``make crossings``) the
-   noise and injector benches stop on a too-small time step. The operating point that
-   ngspice finds there has the hold node at 0 V, stage 1's output at 1.54 V and the
-   shaper output railed at 1.68 V, so the holder's device is fully on and the loop sits
-   in a saturated state of its own. The bias starts normally there. A hold-node preset
-   or a start-up aid that brings the holder out of that state is still to do.
+   noise and injector benches stopped on a too-small time step. The operating point that
+   ngspice found there had the hold node at 0 V, stage 1's output at 1.54 V and the
+   shaper output railed at 1.68 V, so the holder's device was fully on and the loop sat
+   in a saturated state of its own. With the one-sided holder and its floored time-out
+   the operating point there is the normal one, and the noise bench gives 171.0 e.

@@ -212,12 +212,14 @@ plan only. Its findings are R1 to R6.
        +233 e to +81 e at ss_hot, still falling. The slow branch saturates both ways
        on every pulse. The first jump after one pulse (+70 e at tt, +183 e at ss_hot)
        was a pole-zero residual.
-     - The pole-zero residual is cut with 19 copies of Mf against 20 of Cf. A holder
-       blanked during pulses was built but did not land (design notes, "Baseline that
-       follows the pulse rate"). Open, listed as holder_rate.
-     - count bench prints the baselines before pulses 1, 5, 10 and 20 (within 70 e at
-       every corner); ``make train`` at tt and ss_hot: before pulse 199 -396 e and
-       -143 e (schematic), against the 100 e target.
+     - The pole-zero residual is cut with 19 copies of Mf against 20 of Cf. The slow
+       pair is gone. A one-sided restore transconductor on a 1 uA pair, with its knee
+       at the pair's own balance, answers undershoot only, against a constant pull-down
+       of about 85 pA that a pulse detector (10 mV above VBL) switches off while a
+       pulse is present (design notes, "Baseline that followed the pulse rate", with
+       the attempts before it).
+     - ``make train`` at tt and ss_hot (README). The count bench prints the baselines
+       before pulses 1, 5, 10 and 20 at every corner.
    * - C4
      - major
      - The stability bench opened the preamplifier loop at the input gate, which took
@@ -234,10 +236,13 @@ plan only. Its findings are R1 to R6.
      - After a rail ramp the hold node starts near 1.35 V and slews at 9.4 mV/ms, so
        the shaper output sits 14,000 e high with both discriminators on for about
        80 ms.
-     - A power-up timer with a start-up transconductor was built with the blanked
-       holder of C3 (baseline within 100 e of VBL after 237 us at tt and 375 us at
-       ss_cold) and did not land with it. Open, listed as powerup.
-     - Not covered yet: the power-up bench lands with the start-up aid.
+     - A time-out: an output above the detector's trip level for about 20 us turns on
+       a 20 nA pull-down of the hold node, floored at a replica of the holder's device,
+       until the output falls below the trip. A hold-node preset tried first was
+       dropped (design notes).
+     - powerup bench, own rows at tt and ss_cold: baseline within 100 e of VBL after
+       664 us at tt and 817 us at ss_cold, and one count on each discriminator for the
+       next 9,000 e pulse (extracted preamplifier and injector, schematic shaper).
    * - C6
      - minor
      - The injector's step spread from 557 to 1,042 e over the corners and moved by
@@ -303,3 +308,121 @@ plan only. Its findings are R1 to R6.
      - The 1 ms train runs outside CI (``make train``). The power-up bench is sized
        for about 2.5 CPU-minutes a corner at two corners.
      - CI's CPU time in the closing figures of README.
+
+Fourth review
+-------------
+
+The one-sided holder changed the architecture again, so the specification, the plan and
+the change went to one reviewer who had no part in it. It worked cases by hand and ran no
+simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 29 29
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - H1
+     - major
+     - The restore branch rectifies the output noise (about 7 mV rms at tt). Without
+       pulses the loop settles where the noise's lower tail returns the pull-down, about
+       one sigma above the knee, and in a 200 kHz train the output nears the knee only
+       late in each period. A hand model gives -145 to -160 e at tt and -220 to -250 e
+       at ss_hot with noise, against -43 to -46 e without.
+     - The pull-down is off while a pulse detector reads the output more than 10 mV
+       above VBL, so the restore branch and the pull-down meet below the trip level in
+       a train as at rest. A time-out handles a flat high output. No hold-off after the
+       trip was kept (design notes).
+     - ``make train`` (noiseless). A train with a seeded input noise source is still to
+       do (holder_rate).
+   * - H2
+     - major
+     - The figures quoted with the change were for a loop gain of 1/64, while the
+       netlist holds 1/128, and two comments were stale.
+     - The comments are corrected, and the train is rerun at tt and ss_hot on the
+       netlist as it stands.
+     - ``make train`` at tt and ss_hot (README).
+   * - H3
+     - major
+     - Power-up still leaves the channel blind for tens of milliseconds, and the railed
+       state at ss, 0 C, nominal passives is a latch for a holder that can only pull
+       down above VBL.
+     - The time-out's 20 nA pull-down, floored at a replica of the holder's device, so
+       the correction is two-sided whenever the output stays high, including during the
+       preamplifier's settling. With it the crossing at ss, 0 C and nominal passives
+       finds its normal operating point.
+     - powerup bench at tt and ss_cold (own rows); noise and injector at the crossing
+       (doc/crossings.rst).
+   * - H4
+     - minor
+     - With noise, the rest level depends on the rest excess current, which is set by
+       minimum-size devices (XND, XPD against XNM, XPM); about 40 e rms of baseline
+       spread that a noiseless dispersion run cannot show.
+     - Proposed: at least about 3 um2 for those devices, keeping their current
+       density through L. Not built.
+     - Dispersion bench (noiseless) only.
+
+Fifth review
+------------
+
+The holder then gained a pulse detector, a time-out with a strong pull-down, a floor and
+a ceiling on the restore current, so the netlist went to a reviewer once more. It worked
+cases by hand and ran no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 29 29
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - K1
+     - major
+     - The detector trips about 11 mV above the rest level, with about 5 mV rms of
+       mismatch from its small units, loads and the restore pair, so 2 to 3% of channels
+       could sit tripped at rest and cycle through the time-out.
+     - Detector units at 8 um2, their mirror at 16 um2 and the restore pair at 64 um2.
+     - dispersion bench, 30 samples (README). A per-sample print of the trip level less
+       the rest level is not built (holder_review).
+   * - K2
+     - major
+     - Random arrivals at 200 kHz keep the output above the trip for 20 us often enough
+       (about 345 times a second at ss_hot) to fire the time-out and pull the baseline
+       down by several hundred electrons.
+     - Time-out lengthened to about 60 us.
+     - Not covered: a train with random arrivals is still to do (holder_rate).
+   * - K3
+     - major
+     - The 1 ms train had not been run at ss_hot on the netlist under review, and a
+       charge balance per period predicts about -130 e there. The switch that gated the
+       pull-down also took its source node's charge out of the hold node at every pulse.
+     - The pull-down is no longer gated, and the restore pair is back at 2 uA with the
+       1:16 mirror.
+     - ``make train`` at tt and ss_hot (README); holder_rate stays open at ss_hot.
+   * - K4
+     - major
+     - The strong pull-down's floor was a cascode whose source follows the hold node
+       down, so it was no floor, and a long overload could drive the hold node into the
+       state where stage 1 saturates.
+     - A pMOS pair compares the hold node with the replica and hands the 20 nA to VSSA
+       below it.
+     - Not covered by a bench of its own: a bench that holds the output high for 500 us
+       and reads the hold level is still to do (holder_review).
+   * - K5
+     - minor
+     - A leakage step from 0 to 1 nA gives a false count and about 65 us of readings
+       some 8,000 e high.
+     - None in the circuit: the datasheet states the dead time.
+     - Not covered (datasheet).
+   * - K6
+     - minor
+     - The design notes, comments, README and pending list described circuits that were
+       not in the netlist.
+     - Notes and comments brought in line with the netlist; README and pending from the
+       CI run.
+     - This revision's CI run.

@@ -352,3 +352,61 @@ def pulse_ringing(t, v, start, stop, band=0.01):
         "undershoot_pct": 100.0 * max(-float(np.min(after)), 0.0) / abs(height),
         "crossings": crossings(after, band * abs(height)),
     }
+
+
+def shaped_charge(t, current, tau, step=None):
+    """A current through three real poles at tau, scaled so that a short pulse of charge Q peaks at Q.
+
+    On the preamplifier's PZ current, which is its step already differentiated, the three
+    poles are the CR-(RC)^2 of that step. The record is resampled on a uniform grid
+    (tau / 400 unless given), and each pole is solved exactly for a straight line between
+    samples. The poles start at rest on the first sample. Returns the grid and the shaped
+    charge in coulomb.
+    """
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if t.shape != current.shape or t.ndim != 1 or t.size < 2:
+        raise MeasureError("time and current differ in length or are too short")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(current))):
+        raise MeasureError("the current record is not finite")
+    if np.any(np.diff(t) < 0) or t[-1] <= t[0]:
+        raise MeasureError("time is not monotonic")
+    if not tau > 0:
+        raise MeasureError("the time constant must be above zero")
+    step = tau / 400.0 if step is None else step
+    grid = np.arange(t[0], t[-1] + 0.5 * step, step)
+    grid = grid[grid <= t[-1]]
+    signal = np.interp(grid, t, current)
+    decay = math.exp(-step / tau)
+    lag = tau * (1.0 - decay) / step
+    for _ in range(3):
+        state = np.empty_like(signal)
+        state[0] = signal[0]
+        for k in range(1, signal.size):
+            state[k] = (decay * state[k - 1] + (1.0 - decay) * signal[k - 1]
+                        + (1.0 - lag) * (signal[k] - signal[k - 1]))
+        signal = state
+    return grid, signal * tau * math.e ** 2 / 2.0
+
+
+def shaped_noise(frequency, density, tau):
+    """Rms charge (C) of a one-sided current noise density (A/rtHz) after the poles of shaped_charge.
+
+    The density is integrated over its own frequency range on a logarithmic axis.
+    """
+    f = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if f.shape != density.shape or f.ndim != 1 or f.size < 2:
+        raise MeasureError("frequency and noise density differ in length or are too short")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(density))):
+        raise MeasureError("the noise density is not finite")
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise MeasureError("frequency is not rising and positive")
+    if np.any(density < 0):
+        raise MeasureError("the noise density is negative")
+    if not tau > 0:
+        raise MeasureError("the time constant must be above zero")
+    scale = tau * math.e ** 2 / 2.0
+    weight = scale * scale / (1.0 + (2.0 * math.pi * f * tau) ** 2) ** 3
+    power = np.trapezoid(density * density * weight * f, np.log(f))
+    return float(math.sqrt(power))

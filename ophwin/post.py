@@ -15,6 +15,7 @@ import numpy as np
 from ophwin import measure
 
 BASELINE_VOLTS = 0.30
+ELECTRON = 1.602176634e-19
 CAL_CHARGE_E = 9000.0
 CAL_TIME = 5e-6
 
@@ -27,17 +28,33 @@ def _calibration(table, output="v(shaper_out)"):
     return height / CAL_CHARGE_E, delay, level
 
 
-NOISE_GROUPS = (
-    ("reset", ("xch.xpre.xmf", "xch.xpre.xmpz*")),
-    ("leakage", ("rshot",)),
-    ("input", ("xch.xpre.xmin",)),
-    ("fold", ("xch.xpre.xmsink", "xch.xpre.xrsink", "xch.xpre.xmcasc")),
-    ("stage1", ("xch.xshp.xamp1.*",)),
-    ("bias", ("xch.xbias.*", "xch.xpre.xpbias", "xch.xpre.xpsinkb", "xch.xpre.xpcascb",
-              "xch.xpre.xrpb", "xch.xpre.xcpb", "xch.xpre.xnsinkd", "xch.xpre.xrsinkd",
-              "xch.xpre.xncascd", "xch.xpre.xrfoldb", "xch.xpre.xrvbn", "xch.xpre.xcvbn",
-              "xch.xpre.xrvcasn", "xch.xpre.xcvcasn")),
-)
+PREAMP_BIAS_FILTERS = ("xpbias", "xpsinkb", "xpcascb", "xrpb", "xcpb", "xnsinkd", "xrsinkd",
+                       "xncascd", "xrfoldb", "xrvbn", "xcvbn", "xrvcasn", "xcvcasn")
+
+
+def preamp_groups(prefix):
+    """Noise groups of the preamplifier and its bias, with instance paths under prefix."""
+    pre = prefix + "xpre."
+    return (
+        ("reset", (pre + "xmf", pre + "xmpz*")),
+        ("leakage", ("rshot",)),
+        ("input", (pre + "xmin",)),
+        ("fold", (pre + "xmsink", pre + "xrsink", pre + "xmcasc")),
+        ("bias", (prefix + "xbias.*",) + tuple(pre + name for name in PREAMP_BIAS_FILTERS)),
+    )
+
+
+NOISE_GROUPS = preamp_groups("xch.")[:4] + (("stage1", ("xch.xshp.xamp1.*",)),) + preamp_groups("xch.")[4:]
+
+
+def _devices(entries):
+    """The entries whose names have no listed prefix, which are devices and not their parts."""
+    devices = {}
+    for name, value in entries.items():
+        cuts = [k for k in range(1, len(name)) if name[k] in "._"]
+        if not any(name[:k] in entries for k in cuts):
+            devices[name] = value
+    return devices
 
 
 def device_noise(path):
@@ -72,11 +89,7 @@ def device_noise(path):
             entries[match.group(1).lower()] = value
     if total is None or not entries:
         raise measure.MeasureError(f"{path} has no onoise_total or no device")
-    devices = {}
-    for name, value in entries.items():
-        cuts = [k for k in range(1, len(name)) if name[k] in "._"]
-        if not any(name[:k] in entries for k in cuts):
-            devices[name] = value
+    devices = _devices(entries)
     summed = math.sqrt(sum(value * value for value in devices.values()))
     if abs(summed / total - 1) > 0.01:
         raise measure.MeasureError(
@@ -94,15 +107,15 @@ def instance_path(device):
     return ".".join(parts[1:-1])
 
 
-def noise_groups(devices, gain):
-    power = {name: 0.0 for name, _ in NOISE_GROUPS}
+def noise_groups(devices, gain, groups=NOISE_GROUPS):
+    power = {name: 0.0 for name, _ in groups}
     power["rest"] = 0.0
     for device, value in devices.items():
         path = instance_path(device)
-        group = next((name for name, patterns in NOISE_GROUPS
+        group = next((name for name, patterns in groups
                       if any(fnmatch.fnmatchcase(path, pattern) for pattern in patterns)), "rest")
         power[group] += value * value
-    empty = [name for name, _ in NOISE_GROUPS if power[name] == 0.0]
+    empty = [name for name, _ in groups if power[name] == 0.0]
     if empty:
         raise measure.MeasureError(f"no device noise found for {', '.join(empty)}")
     return {f"{name}_e": measure.enc_electrons(math.sqrt(value), gain)
@@ -124,8 +137,103 @@ def noise(folder):
         "onoise_mv": onoise * 1e3,
         "enc_e": measure.enc_electrons(onoise, gain),
     }
-    figures.update(noise_groups(devices, gain))
+    groups = DRAWN_CHANNEL_GROUPS if extracted_preamp(devices, "xch.xpre") else NOISE_GROUPS
+    figures.update(noise_groups(devices, gain, groups))
     return figures
+
+
+def device_spectra(table):
+    """Each device's output noise density from `wrdata FILE all` in ngspice's noise1 plot.
+
+    The columns are onoise.NAME (MOS) or onoise_NAME (others) beside onoise_spectrum, and
+    a device's parts carry a further suffix, as in device_noise.
+    """
+    entries = {}
+    for name, values in table.items():
+        match = re.match(r"^onoise[._](\S+)$", name)
+        if match and name != "onoise_spectrum":
+            entries[match.group(1)] = values
+    devices = _devices(entries)
+    if not devices:
+        raise measure.MeasureError("the noise spectra list no device")
+    return devices
+
+
+SENSE_AMPERES_PER_VOLT = 1e-9
+SHAPING_TAU = 0.4e-6
+PREAMP_PULSE_TIME = 1e-6
+
+
+def preamp_noise(folder):
+    """ENC of the preamplifier from its PZ current, shaped by a CR-(RC)^2 of 0.8 us peaking.
+
+    The summing-node current is read at 1 V/nA. A positive charge at IN draws current out
+    of the summing node, so the shaped pulse must be negative.
+    """
+    pulse = measure.read_table(os.path.join(folder, "pulse.txt"), ["time", "v(sense)"])
+    spectra = measure.read_table(os.path.join(folder, "spectrum.txt"),
+                                 ["frequency", "onoise_spectrum"])
+    grid, charge = measure.shaped_charge(
+        pulse["time"], pulse["v(sense)"] * SENSE_AMPERES_PER_VOLT, SHAPING_TAU)
+    level = measure.baseline(grid, charge, PREAMP_PULSE_TIME - 0.5e-6, PREAMP_PULSE_TIME)
+    stop = PREAMP_PULSE_TIME + 3e-6
+    if grid[-1] < stop:
+        raise measure.MeasureError("the pulse record ends before the shaped peak has passed")
+    depth, when = measure.peak(grid, level - charge, PREAMP_PULSE_TIME, stop)
+    rise, _ = measure.peak(grid, charge - level, PREAMP_PULSE_TIME, stop)
+    if depth <= 0 or rise > 0.5 * depth:
+        raise measure.MeasureError("the charge gave no negative pulse at the summing node")
+    gain = depth / (CAL_CHARGE_E * ELECTRON)
+
+    frequency = spectra["frequency"]
+    density = spectra["onoise_spectrum"] * SENSE_AMPERES_PER_VOLT
+    total = measure.shaped_noise(frequency, density, SHAPING_TAU)
+    devices = {name: measure.shaped_noise(frequency, values * SENSE_AMPERES_PER_VOLT, SHAPING_TAU)
+               for name, values in device_spectra(spectra).items()}
+    summed = math.sqrt(sum(value * value for value in devices.values()))
+    if abs(summed / total - 1) > 0.01:
+        raise measure.MeasureError(
+            f"the devices add up to {summed:.4g} C against {total:.4g} C in onoise_spectrum")
+    per_electron = gain * ELECTRON
+    figures = {
+        "pz_gain": gain,
+        "peaking_us": (when - PREAMP_PULSE_TIME) * 1e6,
+        "enc_e": measure.enc_electrons(total, per_electron),
+    }
+    if extracted_preamp(devices):
+        groups = DRAWN_PREAMP_GROUPS
+    else:
+        groups = preamp_groups("") + (("shaper", ("xshp.*",)),)
+    figures.update(noise_groups(devices, per_electron, groups))
+    return figures
+
+
+# An extracted preamplifier has numbered devices (xpre.x12, xpre.x0.x0 for a resistor),
+# so its noise can only be taken as a whole.
+DRAWN_PREAMP_GROUPS = (
+    ("preamp", ("xpre.*",)),
+    ("leakage", ("rshot",)),
+    ("bias_generator", ("xbias.*",)),
+    ("shaper", ("xshp.*",)),
+)
+
+
+# The same in the channel, where the shaper's first stage is still a group of its own.
+DRAWN_CHANNEL_GROUPS = (
+    ("preamp", ("xch.xpre.*",)),
+    ("leakage", ("rshot",)),
+    ("stage1", ("xch.xshp.xamp1.*",)),
+    ("bias", ("xch.xbias.*",)),
+)
+
+
+def extracted_preamp(devices, instance="xpre"):
+    """True when every device of the preamplifier has an extractor's number for a name."""
+    paths = [instance_path(name) for name in devices]
+    paths = [path for path in paths if path.startswith(instance + ".")]
+    if not paths:
+        raise measure.MeasureError("the noise spectra list no device of the preamplifier")
+    return all(re.fullmatch(re.escape(instance) + r"(\.x\d+)+", path) for path in paths)
 
 
 def linearity(folder, first=10e-6, spacing=20e-6, count=12, step_e=1000.0):
@@ -157,6 +265,10 @@ def ripple(folder, start=30e-6, stop=70e-6):
         "shift_e": shift / gain,
         "counts": measure.rising_edges(t[late], table["v(disc_l)"][late], 0.9),
     }
+
+
+def shaper_ripple(folder):
+    return ripple(folder, start=20e-6, stop=40e-6)
 
 
 def dispersion(folder, ramp_start=20e-6):
@@ -210,12 +322,10 @@ def _logged_value(folder, name):
         raise measure.MeasureError(f"unparsed value of {name}: {found[0]}") from error
 
 
-ELECTRON = 1.602176634e-19
-INJECTOR_COLUMNS = ["time", "v(strobe)", "v(code0)", "v(code1)", "v(code2)", "v(code3)",
-                    "v(xch.qinj)", "v(xch.xinj.plate)"]
+CODE_COLUMNS = ["time", "v(strobe)", "v(code0)", "v(code1)", "v(code2)", "v(code3)"]
 
 
-def _strobes(folder, name):
+def _strobes(folder, name, charge_column="v(xch.qinj)", plate_column="v(xch.xinj.plate)"):
     """Charges of every strobe in one run, as (code, rising-edge e, falling-edge e), and
     the plate's largest drift over the 100 us before a strobe (V), which shows whether it
     was back at rest.
@@ -224,7 +334,7 @@ def _strobes(folder, name):
     a strobe runs from 0.5 us before its rise to 0.1 us before its fall, and that of the
     falling edge from there to 2 us after the fall.
     """
-    table = measure.read_table(os.path.join(folder, name), INJECTOR_COLUMNS)
+    table = measure.read_table(os.path.join(folder, name), CODE_COLUMNS + [charge_column, plate_column])
     t = table["time"]
     strobe = table["v(strobe)"]
     high = np.max(strobe)
@@ -235,8 +345,8 @@ def _strobes(folder, name):
     falls = np.nonzero(~above[1:] & above[:-1])[0] + 1
     if rises.size == 0 or rises.size != falls.size or np.any(falls <= rises):
         raise measure.MeasureError(f"{name}: the strobe edges do not pair up")
-    charge = table["v(xch.qinj)"] * 1e-15 / ELECTRON
-    plate = table["v(xch.xinj.plate)"]
+    charge = table[charge_column] * 1e-15 / ELECTRON
+    plate = table[plate_column]
     found = []
     drift = 0.0
     for rise, fall in zip(t[rises], t[falls]):
@@ -285,6 +395,23 @@ def injector(folder, codes=16, temperatures=(0, 27, 70)):
     low, middle, high = temperatures
     figures["step_tc_ppm_per_c"] = 1e6 * (steps[high] - steps[low]) / ((high - low) * steps[middle])
     figures["plate_drift_uv"] = drift * 1e6
+    return figures
+
+
+def injector_codes(folder, codes=16):
+    """Step and INL of the injector alone, one run a code into a held input."""
+    charges = []
+    for code in range(codes):
+        found, _ = _strobes(folder, f"code_{code}.txt", "v(qinj)", "v(xinj.plate)")
+        if [strobed for strobed, _, _ in found] != [code]:
+            raise measure.MeasureError(
+                f"the run of code {code} strobed codes {[strobed for strobed, _, _ in found]}")
+        charges.append(found[0][1])
+    x = np.arange(codes, dtype=float)
+    y = np.array(charges)
+    figures = {f"code_{code}_e": charge for code, charge in enumerate(charges)}
+    figures["step_e"], _ = measure.best_line(x, y)
+    figures["inl_e"] = abs(measure.worst_deviation(x, y))
     return figures
 
 
@@ -385,17 +512,60 @@ def reset(folder):
     return {"isat_na": LEAKAGE_NA / (1.0 - np.exp(-vds / thermal))}
 
 
+POWERUP_PULSES = tuple(k * 250e-6 for k in range(1, 6))
+POWERUP_WINDOW = 20e-6
+
+
+def powerup(folder, pulses=POWERUP_PULSES, window_s=POWERUP_WINDOW, tolerance_e=100.0):
+    """Baseline settling after the rails come up, and the counts of the first pulse after it.
+
+    The baseline is the output less VBL outside the 20 us after each pulse. The gain
+    comes from the last pulse, which sees the most settled baseline.
+    """
+    names = ["time", "v(shaper_out)", "v(disc_l)", "v(disc_h)", "v(vbl)"]
+    table = measure.read_table(os.path.join(folder, "powerup.txt"), names)
+    t, out = table["time"], table["v(shaper_out)"]
+    height, _, _ = measure.pulse_amplitude(t, out, pulses[-1], 2e-6, 7e-6)
+    if height <= 0:
+        raise measure.MeasureError("the last pulse gave no positive peak")
+    gain = height / CAL_CHARGE_E
+
+    quiet = np.ones_like(t, dtype=bool)
+    for start in pulses:
+        quiet &= ~((t >= start) & (t < start + window_s))
+    error_e = (out - table["v(vbl)"]) / gain
+    outside = np.nonzero(quiet & (np.abs(error_e) > tolerance_e))[0]
+    settle = float(t[outside[-1]]) if outside.size else 0.0
+
+    later = [start for start in pulses if start >= settle and start + window_s <= t[-1]]
+    if not later:
+        raise measure.MeasureError(f"no whole pulse after the baseline settled at {settle * 1e6:.4g} us")
+    start = later[0]
+    inside = (t >= start) & (t <= start + window_s)
+    return {
+        "gain_uv_per_e": gain * 1e6,
+        "baseline_settle_us": settle * 1e6,
+        "counted_pulse_us": start * 1e6,
+        "pulse_counts_low": measure.rising_edges(t[inside], table["v(disc_l)"][inside], 0.9),
+        "pulse_counts_high": measure.rising_edges(t[inside], table["v(disc_h)"][inside], 0.9),
+    }
+
+
 BENCHES = {
     "count": count,
     "noise": noise,
+    "preamp_noise": preamp_noise,
     "linearity": linearity,
     "ripple": ripple,
+    "shaper_ripple": shaper_ripple,
     "dispersion": dispersion,
     "injector": injector,
+    "injector_codes": injector_codes,
     "startup": startup,
     "stability": stability,
     "overshoot": overshoot,
     "reset": reset,
+    "powerup": powerup,
 }
 
 

@@ -270,3 +270,61 @@ def test_crossings_need_the_band():
     assert measure.crossings(x, 0.01) == 4
     with pytest.raises(measure.MeasureError):
         measure.crossings(x, 0.0)
+
+
+def charge_pulse(t, start, charge, width=10e-9):
+    return np.where((t >= start) & (t < start + width), charge / width, 0.0)
+
+
+def test_shaped_charge_peaks_at_the_charge_after_two_time_constants():
+    t = np.unique(np.concatenate([np.linspace(0, 6e-6, 3001), [1e-6, 1.01e-6]]))
+    current = 5e-9 + charge_pulse(t, 1e-6, -2e-15)
+    grid, charge = measure.shaped_charge(t, current, TAU)
+    rest = 5e-9 * TAU * math.e ** 2 / 2
+    assert charge[0] == pytest.approx(rest, rel=1e-9)
+    assert np.min(charge) - rest == pytest.approx(-2e-15, rel=2e-3)
+    assert grid[np.argmin(charge)] - 1e-6 == pytest.approx(2 * TAU + 5e-9, abs=3e-9)
+
+
+def test_shaped_charge_follows_the_time_constant():
+    t = np.linspace(0, 6e-6, 6001)
+    current = charge_pulse(t, 1e-6, 1e-15)
+    grid, charge = measure.shaped_charge(t, current, 2 * TAU)
+    assert grid[np.argmax(charge)] - 1e-6 == pytest.approx(4 * TAU + 5e-9, abs=3e-9)
+    assert np.max(charge) == pytest.approx(1e-15, rel=2e-3)
+
+
+def test_shaped_charge_refuses_broken_records():
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.shaped_charge(t, np.zeros(10), TAU)
+    with pytest.raises(measure.MeasureError):
+        measure.shaped_charge(t[::-1], np.zeros(11), TAU)
+    with pytest.raises(measure.MeasureError):
+        measure.shaped_charge(t, np.full(11, np.nan), TAU)
+    with pytest.raises(measure.MeasureError):
+        measure.shaped_charge(t, np.zeros(11), 0.0)
+
+
+def test_shaped_noise_of_a_white_density():
+    # the three poles pass 3 / (32 tau) of bandwidth, and the gain is tau e^2 / 2
+    f = np.logspace(2, 8, 121)
+    density = np.full_like(f, 1e-13)
+    expected = 1e-13 * TAU * math.e ** 2 / 2 * math.sqrt(3 / (32 * TAU))
+    assert measure.shaped_noise(f, density, TAU) == pytest.approx(expected, rel=5e-3)
+    assert measure.shaped_noise(f, 2 * density, TAU) == pytest.approx(2 * expected, rel=5e-3)
+    assert measure.shaped_noise(f, density, 2 * TAU) == pytest.approx(
+        expected * math.sqrt(2), rel=5e-3)
+
+
+def test_shaped_noise_refuses_broken_spectra():
+    f = np.logspace(2, 8, 121)
+    density = np.full_like(f, 1e-13)
+    with pytest.raises(measure.MeasureError):
+        measure.shaped_noise(f[::-1], density, TAU)
+    with pytest.raises(measure.MeasureError):
+        measure.shaped_noise(f, -density, TAU)
+    with pytest.raises(measure.MeasureError):
+        measure.shaped_noise(f, density[:-1], TAU)
+    with pytest.raises(measure.MeasureError):
+        measure.shaped_noise(np.concatenate([[0.0], f[1:]]), density, TAU)

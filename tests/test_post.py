@@ -81,6 +81,37 @@ def test_noise_groups_in_electrons(tmp_path, reverse):
     assert math.sqrt(powers) == pytest.approx(figures["enc_e"], rel=1e-3)
 
 
+DRAWN_DEVICE_VOLTS = {
+    "m.xch.xpre.x2.msky130_fd_pr__pfet_01v8_lvt": 4.0e-3,
+    "rshot": 3.2e-3,
+    "m.xch.xpre.x7.msky130_fd_pr__pfet_01v8_lvt": 2.8e-3,
+    "m.xch.xshp.xamp1.xm1.msky130_fd_pr__nfet_01v8": 1.2e-3,
+    "r.xch.xbias.xrcore.rbody": 0.8e-3,
+    "m.xch.xshp.xmh1.msky130_fd_pr__pfet_01v8": 0.6e-3,
+}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_noise_takes_an_extracted_preamplifier_whole(tmp_path, reverse):
+    devices = DRAWN_DEVICE_VOLTS
+    devices = dict(reversed(list(devices.items()))) if reverse else devices
+    noise_folder(tmp_path, devices, math.sqrt(sum(v * v for v in devices.values())))
+    figures = post.noise(str(tmp_path))
+    expected = {"preamp_e": math.hypot(100, 70), "leakage_e": 80, "stage1_e": 30, "bias_e": 20,
+                "rest_e": 15}
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=2e-3), name
+    assert "reset_e" not in figures
+
+
+def test_noise_refuses_a_half_named_preamplifier(tmp_path):
+    devices = dict(DRAWN_DEVICE_VOLTS)
+    devices["m.xch.xpre.xmf.msky130_fd_pr__pfet_01v8_lvt"] = 1e-3
+    noise_folder(tmp_path, devices, math.sqrt(sum(v * v for v in devices.values())))
+    with pytest.raises(measure.MeasureError):
+        post.noise(str(tmp_path))
+
+
 def test_noise_fails_without_a_group(tmp_path):
     devices = {k: v for k, v in DEVICE_VOLTS.items() if "xamp1" not in k}
     noise_folder(tmp_path, devices, math.sqrt(sum(v * v for v in devices.values())))
@@ -429,3 +460,236 @@ def test_count_fails_without_a_counter_reading(tmp_path):
 def test_count_fails_without_the_waveform(tmp_path):
     (tmp_path / "run.log").write_text("low_counts = 1\nhigh_counts = 1\n")
     assert post.main(["count", str(tmp_path)]) == 1
+
+
+# preamplifier alone: the summing-node current at 1 V/nA, and white device densities that
+# give 100, 80, 60, 35, 40, 30 and 20 e through the shaping
+SHAPING = TAU * math.e ** 2 / 2 * math.sqrt(3 / (32 * TAU))
+PREAMP_DEVICES = {
+    "onoise.m.xpre.xmf.msky130_fd_pr__pfet_01v8_lvt": 100,
+    "onoise_rshot": 80,
+    "onoise.m.xpre.xmin.msky130_fd_pr__pfet_01v8_lvt": 60,
+    "onoise_r.xpre.xrsink.rbody": 35,
+    "onoise.m.xbias.xmn1.msky130_fd_pr__nfet_01v8": 40,
+    "onoise.m.xshp.xamp1.xm1.msky130_fd_pr__nfet_01v8": 30,
+    "onoise.m.xpre.xbinp.msky130_fd_pr__nfet_01v8_lvt": 20,
+}
+
+
+def preamp_folder(path, sign=-1.0, devices=None, total_scale=1.0):
+    devices = PREAMP_DEVICES if devices is None else devices
+    t = np.unique(np.concatenate([np.linspace(0, 5e-6, 2501), [1e-6, 1.01e-6]]))
+    pulse = np.where((t >= 1e-6) & (t < 1.01e-6), 20 * 9000 * ELECTRON / 10e-9, 0.0)
+    write(path / "pulse.txt", {"time": t, "v(sense)": (-19e-9 + sign * pulse) * 1e9})
+    f = np.logspace(2, 8, 121)
+    volts = {name: np.full_like(f, electrons * 20 * ELECTRON / SHAPING * 1e9)
+             for name, electrons in devices.items()}
+    columns = {"frequency": f, "inoise_spectrum": np.ones_like(f)}
+    for name, value in volts.items():
+        columns[name] = value
+        suffix = ".id" if name.startswith("onoise.m.") else "_thermal"
+        columns[name + suffix] = value
+    total = np.sqrt(sum(value ** 2 for value in volts.values())) * total_scale
+    columns["onoise_spectrum"] = total
+    write(path / "spectrum.txt", columns)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_preamp_noise_weights_the_summing_node_current(tmp_path, reverse):
+    devices = dict(reversed(list(PREAMP_DEVICES.items()))) if reverse else None
+    preamp_folder(tmp_path, devices=devices)
+    figures = post.preamp_noise(str(tmp_path))
+    assert figures["pz_gain"] == pytest.approx(20.0, rel=3e-3)
+    assert figures["peaking_us"] == pytest.approx(0.805, abs=0.005)
+    assert figures["enc_e"] == pytest.approx(
+        math.sqrt(sum(value**2 for value in PREAMP_DEVICES.values())), rel=6e-3)
+    expected = {"reset_e": 100, "leakage_e": 80, "input_e": 60, "fold_e": 35, "bias_e": 40,
+                "shaper_e": 30, "rest_e": 20}
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=6e-3), name
+
+
+# the same amounts from an extracted preamplifier, whose devices are numbered
+DRAWN_PREAMP_DEVICES = {
+    "onoise.m.xpre.x2.msky130_fd_pr__pfet_01v8_lvt": 100,
+    "onoise_rshot": 80,
+    "onoise.m.xpre.x19.msky130_fd_pr__pfet_01v8_lvt": 60,
+    "onoise_r.xpre.x0.x0.rbody": 35,
+    "onoise.m.xbias.xmn1.msky130_fd_pr__nfet_01v8": 40,
+    "onoise.m.xshp.xamp1.xm1.msky130_fd_pr__nfet_01v8": 30,
+    "onoise.m.xinj.xm1.msky130_fd_pr__nfet_01v8": 20,
+}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_preamp_noise_takes_an_extracted_preamplifier_whole(tmp_path, reverse):
+    items = list(DRAWN_PREAMP_DEVICES.items())
+    preamp_folder(tmp_path, devices=dict(reversed(items) if reverse else items))
+    figures = post.preamp_noise(str(tmp_path))
+    assert figures["enc_e"] == pytest.approx(
+        math.sqrt(sum(value**2 for value in DRAWN_PREAMP_DEVICES.values())), rel=6e-3)
+    expected = {"preamp_e": math.sqrt(100**2 + 60**2 + 35**2), "leakage_e": 80,
+                "bias_generator_e": 40, "shaper_e": 30, "rest_e": 20}
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=6e-3), name
+    assert "reset_e" not in figures
+
+
+def test_preamp_noise_refuses_a_half_named_preamplifier(tmp_path):
+    devices = dict(DRAWN_PREAMP_DEVICES)
+    devices["onoise.m.xpre.xmf.msky130_fd_pr__pfet_01v8_lvt"] = 10
+    preamp_folder(tmp_path, devices=devices)
+    with pytest.raises(measure.MeasureError):
+        post.preamp_noise(str(tmp_path))
+
+
+def test_preamp_noise_refuses_spectra_without_the_preamplifier(tmp_path):
+    devices = {name: value for name, value in PREAMP_DEVICES.items() if "xpre" not in name}
+    preamp_folder(tmp_path, devices=devices)
+    with pytest.raises(measure.MeasureError):
+        post.preamp_noise(str(tmp_path))
+
+
+def test_preamp_noise_refuses_a_pulse_of_the_wrong_sign(tmp_path):
+    preamp_folder(tmp_path, sign=1.0)
+    with pytest.raises(measure.MeasureError):
+        post.preamp_noise(str(tmp_path))
+
+
+def test_preamp_noise_refuses_devices_that_miss_the_total(tmp_path):
+    preamp_folder(tmp_path, total_scale=1.1)
+    with pytest.raises(measure.MeasureError):
+        post.preamp_noise(str(tmp_path))
+
+
+def test_preamp_noise_refuses_missing_or_garbled_files(tmp_path):
+    preamp_folder(tmp_path)
+    text = (tmp_path / "spectrum.txt").read_text().splitlines()
+    text[5] = text[5].replace("e", "x", 1)
+    (tmp_path / "spectrum.txt").write_text("\n".join(text) + "\n")
+    with pytest.raises(measure.MeasureError):
+        post.preamp_noise(str(tmp_path))
+    preamp_folder(tmp_path)
+    (tmp_path / "pulse.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        post.preamp_noise(str(tmp_path))
+    assert post.main(["preamp_noise", str(tmp_path)]) == 1
+
+
+def test_shaper_ripple_takes_its_own_window(tmp_path):
+    t = np.linspace(0, 40e-6, 40001)
+    out = 0.3 + shaped(t, 5e-6, 9000 * GAIN)
+    ripple = np.where((t > 20e-6) & (t < 40e-6), 3e-3 * np.sign(np.sin(2 * np.pi * 1e6 * t)), 0.0)
+    ripple[(t > 20e-6) & (t < 20.3e-6)] = -6e-3
+    write(tmp_path / "ripple.txt", {"time": t, "v(shaper_out)": out + ripple, "v(disc_l)": np.zeros_like(t)})
+    figures = post.shaper_ripple(str(tmp_path))
+    assert figures["shift_e"] == pytest.approx(6e-3 / GAIN, rel=1e-2)
+    assert figures["counts"] == 0
+
+
+def write_codes(folder, step=750.0, bow=0.0, codes=None):
+    for code in range(16) if codes is None else codes:
+        run = injector_run([code], [2e-6], [step * code + bow * code * (15 - code)], [-5.0 - 2.0 * code])
+        run["v(qinj)"] = run.pop("v(xch.qinj)")
+        run["v(xinj.plate)"] = run.pop("v(xch.xinj.plate)")
+        write(folder / f"code_{code}.txt", run)
+
+
+@pytest.mark.parametrize("bow", [2.0, -3.0])
+def test_injector_codes_step_and_line(tmp_path, bow):
+    write_codes(tmp_path, bow=bow)
+    figures = post.injector_codes(str(tmp_path))
+    assert figures["code_15_e"] == pytest.approx(11250.0, abs=1e-3)
+    assert figures["step_e"] == pytest.approx(750.0, abs=1e-3)
+    # a bow b k (15 - k) against its best line: the ends sit 0.4 * 56 b off it
+    residual = bow * np.arange(16) * (15 - np.arange(16))
+    x = np.arange(16.0)
+    line = np.polyval(np.polyfit(x, residual, 1), x)
+    assert figures["inl_e"] == pytest.approx(np.max(np.abs(residual - line)), rel=1e-6)
+    write_codes(tmp_path)
+    assert post.injector_codes(str(tmp_path))["inl_e"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_injector_codes_refuse_a_wrong_or_missing_code(tmp_path):
+    write_codes(tmp_path)
+    (tmp_path / "code_7.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        post.injector_codes(str(tmp_path))
+    write_codes(tmp_path, codes=[7])
+    (tmp_path / "code_7.txt").rename(tmp_path / "code_6.txt")
+    write_codes(tmp_path, codes=[7])
+    with pytest.raises(measure.MeasureError):
+        post.injector_codes(str(tmp_path))
+    assert post.main(["injector_codes", str(tmp_path)]) == 1
+
+
+def powerup_record(offset, tau, disc_h_extra=False):
+    t = np.linspace(0, 1.4e-3, 28001)
+    out = 0.3 + offset * np.exp(-t / tau)
+    for start in post.POWERUP_PULSES:
+        out = out + shaped(t, start, 9000 * GAIN)
+    above_low = np.zeros_like(t, dtype=bool)
+    above_high = np.zeros_like(t, dtype=bool)
+    for start in post.POWERUP_PULSES:
+        pulse = shaped(t, start, 9000 * GAIN)
+        above_low |= pulse > 2000 * GAIN
+        above_high |= pulse > 6000 * GAIN
+    if disc_h_extra:
+        above_high |= (t > 502e-6) & (t < 503e-6)
+    return {
+        "time": t,
+        "v(shaper_out)": out,
+        "v(disc_l)": np.where(above_low, 1.8, 0.0),
+        "v(disc_h)": np.where(above_high, 1.8, 0.0),
+        "v(vbl)": np.full_like(t, 0.3),
+    }
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_powerup_settles_where_the_offset_falls_under_100_e(tmp_path, sign):
+    write(tmp_path / "powerup.txt", powerup_record(sign * 0.02, 200e-6))
+    figures = post.powerup(str(tmp_path))
+    assert figures["gain_uv_per_e"] == pytest.approx(40.0, rel=1e-3)
+    assert figures["baseline_settle_us"] == pytest.approx(200 * math.log(5), rel=1e-2)
+    assert figures["counted_pulse_us"] == pytest.approx(500.0)
+    assert figures["pulse_counts_low"] == 1
+    assert figures["pulse_counts_high"] == 1
+
+
+def test_powerup_counts_a_second_edge_and_skips_the_pulse_windows(tmp_path):
+    write(tmp_path / "powerup.txt", powerup_record(0.02, 100e-6, disc_h_extra=True))
+    figures = post.powerup(str(tmp_path))
+    assert figures["baseline_settle_us"] == pytest.approx(100 * math.log(5), rel=1e-2)
+    assert figures["counted_pulse_us"] == pytest.approx(250.0)
+    assert figures["pulse_counts_high"] == 1
+    write(tmp_path / "powerup.txt", powerup_record(0.02, 200e-6, disc_h_extra=True))
+    assert post.powerup(str(tmp_path))["pulse_counts_high"] == 2
+
+
+def test_powerup_takes_the_last_excursion_in_either_order(tmp_path):
+    early_high = powerup_record(0.0, 1e-4)
+    early_high["v(shaper_out)"] = early_high["v(shaper_out)"] + np.where(
+        (early_high["time"] > 100e-6) & (early_high["time"] < 110e-6), 0.01, 0.0) + np.where(
+        (early_high["time"] > 300e-6) & (early_high["time"] < 310e-6), -0.01, 0.0)
+    write(tmp_path / "powerup.txt", early_high)
+    assert post.powerup(str(tmp_path))["baseline_settle_us"] == pytest.approx(310.0, abs=0.1)
+    early_low = powerup_record(0.0, 1e-4)
+    early_low["v(shaper_out)"] = early_low["v(shaper_out)"] + np.where(
+        (early_low["time"] > 100e-6) & (early_low["time"] < 110e-6), -0.01, 0.0) + np.where(
+        (early_low["time"] > 300e-6) & (early_low["time"] < 310e-6), 0.01, 0.0)
+    write(tmp_path / "powerup.txt", early_low)
+    assert post.powerup(str(tmp_path))["baseline_settle_us"] == pytest.approx(310.0, abs=0.1)
+
+
+def test_powerup_fails_without_a_settled_pulse_or_a_column(tmp_path):
+    write(tmp_path / "powerup.txt", powerup_record(0.2, 1e-3))
+    with pytest.raises(measure.MeasureError):
+        post.powerup(str(tmp_path))
+    record = powerup_record(0.02, 100e-6)
+    del record["v(vbl)"]
+    write(tmp_path / "powerup.txt", record)
+    with pytest.raises(measure.MeasureError):
+        post.powerup(str(tmp_path))
+    (tmp_path / "powerup.txt").write_text("time v(shaper_out)\n0 0.3 0.1\n")
+    with pytest.raises(measure.MeasureError):
+        post.powerup(str(tmp_path))

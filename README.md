@@ -137,12 +137,23 @@ Targets outside CI: `make train` runs the 1 ms pulse train at tt and ss_hot,
 `make crossings` each block's shortest bench at the crossings of the specification's
 ranges, and `make leakage` the leakage capacity at each corner.
 
-Other targets: `make bench-NAME CORNER=ss_hot` runs one bench at one corner, and
+Other targets: `make bench-NAME CORNER=ss_hot` runs one bench at one corner,
+`make blocks CORNER=ss_hot` the rows of the three blocks that will be drawn, and
 `make signoff` runs the whole sign-off. CI (`.ci/run`) runs the tests and then
-`signoff run` on every configuration in `signoff/`: the channel (`ophwin.toml`) and
-the crossings kept as rows (`ophwin_crossings.toml`). The channel's benches are listed
-once, in `benches/channel.toml`. The locked limits of the three blocks that will be
-drawn are copied into `signoff/` and wait for their layouts.
+`signoff run` on every configuration in `signoff/`: the channel (`ophwin.toml`), the
+crossings kept as rows (`ophwin_crossings.toml`) and the preamplifier, shaper and
+injector on their own rows (`ophwin_preamp.toml`, `ophwin_shaper.toml`,
+`ophwin_injector.toml`). The channel's benches are listed once, in
+`benches/channel.toml`. Until a block is drawn its configuration has `layout = ""`,
+so signoff simulates its schematic and notes the missing layout.
+
+The block rows load each block as the channel does. The preamplifier's ENC is read
+from the current it sends into the shaper's summing node (`benches/preamp_enc.sp`),
+with the CR-(RC)^2 weighting done in Python. The shaper's ripple bench
+(`benches/shaper_ripple.sp`) puts the summing-node image of a 9,000 e strip charge
+(20 times that charge, the ratio of Cpz to Cf) into the summing node behind Cpz and
+Mpz's conductance, with the discriminators as its load. The injector's bench
+(`benches/injector_inl.sp`) strobes each code once into a held input.
 
 ## Layout of the repository
 
