@@ -429,26 +429,4 @@ port_label IB m2 $xIB 71.0 8
 port_label VDDA m1 $xPl 70.0 9
 port_label VSSA m1 0.0 50.0 10
 
-select top cell
-drc on
-drc euclidean on
-drc style drc(full)
-drc check
-drc catchup
-set count [drc list count total]
-puts "DRC_TOTAL $count"
-if {$count > 0} {
-    foreach {why boxes} [drc listall why] {
-        puts "DRC: $why ([llength $boxes])"
-        foreach b [lrange $boxes 0 3] { puts "   at [lmap v $b {expr {$v * 0.005}}]" }
-    }
-}
-
-# Write a flattened copy: from a hierarchy, Magic 8.3.629 leaves the poly resistor
-# implant (86/20) out of the resistor cells, which then read back as res_generic_po.
-flatten $top
-load $top
-file mkdir ../../gds
-writeall force
-gds write ../../gds/$top.gds
-quit -noprompt
+source ../../../layout/finish.tcl

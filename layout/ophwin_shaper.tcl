@@ -434,7 +434,7 @@ set nrows [llength $rows]
 set xrow 0.0
 set widest 0.0
 for {set k 0} {$k < $nrows} {incr k} {
-    lassign [row_build [lindex $rows $k] 0.0 0] pins($k) top($k) right
+    lassign [row_build [lindex $rows $k] 0.0 0] pins($k) row_top($k) right
     set widest [expr {max($widest, $right)}]
 }
 
@@ -501,7 +501,7 @@ set i 0
 foreach t $tracks(-1) { set ty(-1,$i) [expr {$y - 0.5 - $i * $pitch}]; incr i }
 set y [expr {$y - 0.5 - [llength $tracks(-1)] * $pitch}]
 for {set k 0} {$k < $nrows} {incr k} {
-    set base($k) [expr {$y - 0.5 - $top($k)}]
+    set base($k) [expr {$y - 0.5 - $row_top($k)}]
     set y [expr {$base($k) - 0.5}]
     set tracks($k) [chan_tracks $k]
     set i 0
@@ -583,8 +583,9 @@ puts "PLAN rows $nrows lanes $nlanes width $W height $H holder ring top [expr {$
 
 # ================================================================ draw
 file delete -force build/layout/ophwin_shaper
-file mkdir build/layout/ophwin_shaper
-cd build/layout/ophwin_shaper
+set top ophwin_shaper
+file mkdir build/layout/$top
+cd build/layout/$top
 drc off
 snap internal
 load ophwin_shaper_parts
@@ -726,26 +727,4 @@ foreach n $ports {
     incr index
 }
 
-select top cell
-drc on
-drc euclidean on
-drc style drc(full)
-drc check
-drc catchup
-set count [drc list count total]
-puts "DRC_TOTAL $count"
-if {$count > 0} {
-    foreach {why boxes} [drc listall why] {
-        puts "DRC: $why ([llength $boxes])"
-        foreach b [lrange $boxes 0 3] { puts "   at [lmap v $b {expr {$v * 0.005}}]" }
-    }
-}
-
-# Write a flattened copy: from a hierarchy, Magic 8.3.629 leaves the poly resistor
-# implant (86/20) out of the resistor cells, which then read back as res_generic_po.
-flatten ophwin_shaper
-load ophwin_shaper
-file mkdir ../../gds
-writeall force
-gds write ../../gds/ophwin_shaper.gds
-quit -noprompt
+source ../../../layout/finish.tcl
