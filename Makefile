@@ -48,7 +48,7 @@ LAYOUTS = ophwin_injector ophwin_preamp ophwin_shaper
 
 layout: $(LAYOUTS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl layout/finish.tcl
+build/gds/%.gds: layout/%.tcl layout/common.tcl layout/finish.tcl
 	mkdir -p build
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/$*.layout.log 2>&1
 	grep -E 'DRC_TOTAL|NET_CLASH_TOTAL' build/$*.layout.log

@@ -1,15 +1,9 @@
 # ophwin_injector layout
 # Run from the work tree: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ophwin_injector.tcl
 
+source layout/common.tcl
+
 # helpers, all coordinates in um
-proc um {v} { return [format %.3fum $v] }
-proc bx {x1 y1 x2 y2} { box [um $x1] [um $y1] [um $x2] [um $y2] }
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    bx $x1 $y1 $x2 $y2
-    paint $layer
-}
 proc hw {layer y x1 x2 {w 0.3}} {
     set h [expr {$w / 2.0}]
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
@@ -20,20 +14,11 @@ proc vw {layer x y1 y2 {w 0.3}} {
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
     rect $layer [expr {$x - $h}] [expr {$y1 - $h}] [expr {$x + $h}] [expr {$y2 + $h}]
 }
-proc cbox {x y s} { set h [expr {$s / 2.0}]; bx [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] }
 proc v1 {x y} { cbox $x $y 0.26; sky130::via1_draw }
 proc v2 {x y} { cbox $x $y 0.28; sky130::via2_draw }
 proc v3 {x y} { cbox $x $y 0.32; sky130::via3_draw; rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}] }
 proc v12 {x y} { v1 $x $y; v2 $x $y; rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] }
 
-# place a kit device with its own origin (its centre) at x y
-proc device {inst gencell x y args} {
-    set name [magic::gencell_makecell sky130::$gencell {*}$args]
-    bx $x $y $x $y
-    getcell $name child 0 0 parent [um $x] [um $y]
-    identify $inst
-    return $name
-}
 
 # tap ring contacts and metal1 on the sides named (l r b t); x1..y2 are the centrelines
 proc ring_metal {x1 y1 x2 y2 {sides {l r b t}}} {
@@ -58,22 +43,9 @@ proc ptap {a b c {dir h} {cut 0.3}} {
     }
 }
 
-proc port_label {name layer x y index} {
-    cbox $x $y 0.2
-    paint $layer
-    label $name c $layer
-    port make $index
-}
 
-# start from an empty folder, because 'load' would read the last run's cell
 set top ophwin_injector
-file delete -force build/layout/$top
-file mkdir build/layout/$top
-cd build/layout/$top
-drc off
-snap internal
-load ${top}_parts
-box 0 0 0 0
+start_cell $top
 
 # outline: p-tap guard ring on VSSA around the block
 set W 82.0
@@ -418,15 +390,15 @@ sky130::subconn_guard_draw
 ring_metal 0 0 $W $H
 
 # ---------------------------------------------------------------- ports, in schematic order
-port_label CODE3 m2 8.0 [expr {$Y(3) - 1.3}] 1
-port_label CODE2 m2 8.0 [expr {$Y(2) - 1.3}] 2
-port_label CODE1 m2 8.0 [expr {$Y(1) - 1.3}] 3
-port_label CODE0 m2 8.0 [expr {$Y(0) - 1.3}] 4
-port_label STROBE m2 8.0 [expr {$Y(4) - 1.3}] 5
-port_label OUT m4 [expr {$W - 1.5}] $yout 6
-port_label VCAL m2 [expr {[c 15] + 0.9}] 62.0 7
-port_label IB m2 $xIB 71.0 8
-port_label VDDA m1 $xPl 70.0 9
-port_label VSSA m1 0.0 50.0 10
+port_label CODE3 m2 8.0 [expr {$Y(3) - 1.3}] 1 0.2
+port_label CODE2 m2 8.0 [expr {$Y(2) - 1.3}] 2 0.2
+port_label CODE1 m2 8.0 [expr {$Y(1) - 1.3}] 3 0.2
+port_label CODE0 m2 8.0 [expr {$Y(0) - 1.3}] 4 0.2
+port_label STROBE m2 8.0 [expr {$Y(4) - 1.3}] 5 0.2
+port_label OUT m4 [expr {$W - 1.5}] $yout 6 0.2
+port_label VCAL m2 [expr {[c 15] + 0.9}] 62.0 7 0.2
+port_label IB m2 $xIB 71.0 8 0.2
+port_label VDDA m1 $xPl 70.0 9 0.2
+port_label VSSA m1 0.0 50.0 10 0.2
 
 source ../../../layout/finish.tcl

@@ -1,11 +1,7 @@
 # ophwin_preamp layout
 # Run from the work tree: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ophwin_preamp.tcl
 
-# helpers, all coordinates in um
-proc um {v} { return [format %.3fum $v] }
-proc bx {x1 y1 x2 y2} { box [um $x1] [um $y1] [um $x2] [um $y2] }
-proc rect {layer x1 y1 x2 y2} { bx $x1 $y1 $x2 $y2; paint $layer }
-proc cbox {x y s} { set h [expr {$s / 2.0}]; bx [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] }
+source layout/common.tcl
 
 # Every piece of metal2 to metal4 is noted with its net, so that the script can find
 # shorts and narrow gaps between nets before LVS does.
@@ -49,14 +45,6 @@ proc drop {net x y1 y2} {
     vw m3 $net $x $y1 $y2
 }
 
-# place a kit device with its own origin (its centre) at x y
-proc device {inst gencell x y args} {
-    set name [magic::gencell_makecell sky130::$gencell {*}$args]
-    bx $x $y $x $y
-    getcell $name child 0 0 parent [um $x] [um $y]
-    identify $inst
-    return $name
-}
 
 # MOS with its diffusion centred on x y, total width w, gates contacted on top only.
 # botc 0 moves the device down in its own frame (0.18 um pfet, 0.155 um nfet).
@@ -140,22 +128,8 @@ proc tie {net x y yring} {
     drop $net $x $y $yring
 }
 
-proc port_label {name layer x y index} {
-    cbox $x $y 0.3
-    paint $layer
-    label $name c $layer
-    port make $index
-}
-
-# start from an empty folder, because 'load' would read the last run's cell
 set top ophwin_preamp
-file delete -force build/layout/$top
-file mkdir build/layout/$top
-cd build/layout/$top
-drc off
-snap internal
-load ${top}_parts
-box 0 0 0 0
+start_cell $top
 
 # ---------------------------------------------------------------- resistors
 # Bias filter resistors: 3 x 40 segments of 50 um (w 0.35), a shorted dummy at each end.
@@ -730,14 +704,14 @@ v1 VDDP 234.4 250.0
 hw m2 VDDP 250.0 219.5 234.4
 
 # ---------------------------------------------------------------- ports
-port_label IN m3 $spine(IN) 175.6 1
-port_label GIN m3 246.0 268.0 2
-port_label PZ m3 $spine(PZ) 182.0 3
-port_label VIN_REP m3 $xcmb 100.0 4
-port_label IB_PRE m3 [r35 1] 140.0 5
-port_label IB_MF m2 [col xpmfd 1] 245.2 6
-port_label VDDP m1 4.0 262.0 7
-port_label VSSA m1 0.0 140.0 8
+port_label IN m3 $spine(IN) 175.6 1 0.3
+port_label GIN m3 246.0 268.0 2 0.3
+port_label PZ m3 $spine(PZ) 182.0 3 0.3
+port_label VIN_REP m3 $xcmb 100.0 4 0.3
+port_label IB_PRE m3 [r35 1] 140.0 5 0.3
+port_label IB_MF m2 [col xpmfd 1] 245.2 6 0.3
+port_label VDDP m1 4.0 262.0 7 0.3
+port_label VSSA m1 0.0 140.0 8 0.3
 
 # net names on internal wires, for readable extraction
 set named {IN GIN PZ VIN_REP IB_PRE IB_MF VDDP VSSA}

@@ -7,15 +7,9 @@
 # joined by a vertical metal2 spine in the column at the left. Capacitor rows and the
 # resistor band take part in the same scheme. Metal4 is used only by the MIM devices.
 
+source layout/common.tcl
+
 # ================================================================ helpers, all in um
-proc um {v} { return [format %.3fum $v] }
-proc bx {x1 y1 x2 y2} { box [um $x1] [um $y1] [um $x2] [um $y2] }
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    bx $x1 $y1 $x2 $y2
-    paint $layer
-}
 proc hw {layer y x1 x2 {w 0.3}} {
     set h [expr {$w / 2.0}]
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
@@ -26,7 +20,6 @@ proc vw {layer x y1 y2 {w 0.2}} {
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
     rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
 }
-proc cbox {x y s} { set h [expr {$s / 2.0}]; bx [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] }
 
 # via1 with both metals upright, so that it fits a 0.23 um source or drain column
 proc v1 {x y} {
@@ -38,14 +31,6 @@ proc v1 {x y} {
 proc v2 {x y} { cbox $x $y 0.28; sky130::via2_draw }
 proc v3 {x y} { cbox $x $y 0.32; sky130::via3_draw; rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}] }
 
-# place a kit device with its own origin (its centre) at x y
-proc device {inst gencell x y args} {
-    set name [magic::gencell_makecell sky130::$gencell {*}$args]
-    bx $x $y $x $y
-    getcell $name child 0 0 parent [um $x] [um $y]
-    identify $inst
-    return $name
-}
 
 # tap ring contacts and metal1; x1..y2 are the centrelines
 proc ring {x1 y1 x2 y2} {
@@ -71,12 +56,6 @@ proc tap {type a b y} {
     rect mcon [expr {$a + 0.3}] [expr {$y - 0.085}] [expr {$b - 0.3}] [expr {$y + 0.085}]
 }
 
-proc port_label {name layer x y index} {
-    cbox $x $y 0.26
-    paint $layer
-    label $name c $layer
-    port make $index
-}
 
 # ================================================================ devices
 # A MOS item is {type inst w l nf D G S}: type n (nfet_01v8), p (pfet_01v8) or
@@ -582,14 +561,8 @@ set H [expr {-$ybottom}]
 puts "PLAN rows $nrows lanes $nlanes width $W height $H holder ring top [expr {$yring_top + $H}]"
 
 # ================================================================ draw
-file delete -force build/layout/ophwin_shaper
 set top ophwin_shaper
-file mkdir build/layout/$top
-cd build/layout/$top
-drc off
-snap internal
-load ophwin_shaper_parts
-box 0 0 0 0
+start_cell $top
 
 set dy $H
 set vss_rails {}
