@@ -74,6 +74,11 @@ Cthh VTHH VSSA 2p
 .param width = 10n
 Isig SUM VSSA PULSE(0 {20*9000*electron/width} 5u 1n 1n {width-1n} 1)
 
+* With the channel's gmin of 1e-15 S the extracted cell has no operating point at
+* ss_hot and ss_cold. A gmin of 1e-12 S puts about 1 pA beside the holder's 85 pA
+* pull-down, which the ripple row does not see.
+.options gmin=1e-12
+
 .control
 set num_threads=1
 set wr_singlescale

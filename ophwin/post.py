@@ -44,9 +44,6 @@ def preamp_groups(prefix):
     )
 
 
-NOISE_GROUPS = preamp_groups("xch.")[:4] + (("stage1", ("xch.xshp.xamp1.*",)),) + preamp_groups("xch.")[4:]
-
-
 def _devices(entries):
     """The entries whose names have no listed prefix, which are devices and not their parts."""
     devices = {}
@@ -107,7 +104,7 @@ def instance_path(device):
     return ".".join(parts[1:-1])
 
 
-def noise_groups(devices, gain, groups=NOISE_GROUPS):
+def noise_groups(devices, gain, groups):
     power = {name: 0.0 for name, _ in groups}
     power["rest"] = 0.0
     for device, value in devices.items():
@@ -137,8 +134,7 @@ def noise(folder):
         "onoise_mv": onoise * 1e3,
         "enc_e": measure.enc_electrons(onoise, gain),
     }
-    groups = DRAWN_CHANNEL_GROUPS if extracted_preamp(devices, "xch.xpre") else NOISE_GROUPS
-    figures.update(noise_groups(devices, gain, groups))
+    figures.update(noise_groups(devices, gain, channel_groups(devices)))
     return figures
 
 
@@ -200,7 +196,7 @@ def preamp_noise(folder):
         "peaking_us": (when - PREAMP_PULSE_TIME) * 1e6,
         "enc_e": measure.enc_electrons(total, per_electron),
     }
-    if extracted_preamp(devices):
+    if extracted_cell(devices, "xpre"):
         groups = DRAWN_PREAMP_GROUPS
     else:
         groups = preamp_groups("") + (("shaper", ("xshp.*",)),)
@@ -218,22 +214,34 @@ DRAWN_PREAMP_GROUPS = (
 )
 
 
-# The same in the channel, where the shaper's first stage is still a group of its own.
-DRAWN_CHANNEL_GROUPS = (
-    ("preamp", ("xch.xpre.*",)),
-    ("leakage", ("rshot",)),
-    ("stage1", ("xch.xshp.xamp1.*",)),
-    ("bias", ("xch.xbias.*",)),
-)
+def channel_groups(devices):
+    """Noise groups of the channel: a drawn cell's devices have an extractor's number for a
+    name, so a drawn preamplifier or shaper is taken as a whole; on a schematic its parts
+    (reset, input device, fold; the shaper's first stage) are groups of their own."""
+    if extracted_cell(devices, "xch.xpre"):
+        groups = (("preamp", ("xch.xpre.*",)), ("leakage", ("rshot",)))
+        bias = ("xch.xbias.*",)
+    else:
+        groups = preamp_groups("xch.")[:4]
+        bias = preamp_groups("xch.")[4][1]
+    if extracted_cell(devices, "xch.xshp"):
+        groups += (("shaper", ("xch.xshp.*",)),)
+    else:
+        groups += (("stage1", ("xch.xshp.xamp1.*",)),)
+    return groups + (("bias", bias),)
 
 
-def extracted_preamp(devices, instance="xpre"):
-    """True when every device of the preamplifier has an extractor's number for a name."""
+def extracted_cell(devices, instance):
+    """True when every device of the instance has an extractor's number for a name, false
+    when none has; a mix of the two is an error."""
     paths = [instance_path(name) for name in devices]
     paths = [path for path in paths if path.startswith(instance + ".")]
     if not paths:
-        raise measure.MeasureError("the noise spectra list no device of the preamplifier")
-    return all(re.fullmatch(re.escape(instance) + r"(\.x\d+)+", path) for path in paths)
+        raise measure.MeasureError(f"the noise listing has no device of {instance}")
+    numbered = [bool(re.fullmatch(re.escape(instance) + r"(\.x\d+)+", path)) for path in paths]
+    if any(numbered) and not all(numbered):
+        raise measure.MeasureError(f"the devices of {instance} are partly numbered, partly named")
+    return all(numbered)
 
 
 def linearity(folder, first=10e-6, spacing=20e-6, count=12, step_e=1000.0):

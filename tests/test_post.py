@@ -112,6 +112,39 @@ def test_noise_refuses_a_half_named_preamplifier(tmp_path):
         post.noise(str(tmp_path))
 
 
+# both drawn cells: the shaper's devices are numbered as well
+DRAWN_SHAPER_VOLTS = {
+    "m.xch.xpre.x2.msky130_fd_pr__pfet_01v8_lvt": 4.0e-3,
+    "rshot": 3.2e-3,
+    "m.xch.xpre.x7.msky130_fd_pr__pfet_01v8_lvt": 2.8e-3,
+    "m.xch.xshp.x15.msky130_fd_pr__nfet_01v8": 1.2e-3,
+    "r.xch.xshp.x3.x0.rbody": 0.5e-3,
+    "r.xch.xbias.xrcore.rbody": 0.8e-3,
+    "m.xch.xdisl.xm1.msky130_fd_pr__nfet_01v8": 0.6e-3,
+}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_noise_takes_an_extracted_shaper_whole(tmp_path, reverse):
+    devices = DRAWN_SHAPER_VOLTS
+    devices = dict(reversed(list(devices.items()))) if reverse else devices
+    noise_folder(tmp_path, devices, math.sqrt(sum(v * v for v in devices.values())))
+    figures = post.noise(str(tmp_path))
+    expected = {"preamp_e": math.hypot(100, 70), "leakage_e": 80, "shaper_e": 32.5,
+                "bias_e": 20, "rest_e": 15}
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=2e-3), name
+    assert "stage1_e" not in figures
+
+
+def test_noise_refuses_a_half_named_shaper(tmp_path):
+    devices = dict(DRAWN_SHAPER_VOLTS)
+    devices["m.xch.xshp.xamp1.xm1.msky130_fd_pr__nfet_01v8"] = 1e-3
+    noise_folder(tmp_path, devices, math.sqrt(sum(v * v for v in devices.values())))
+    with pytest.raises(measure.MeasureError):
+        post.noise(str(tmp_path))
+
+
 def test_noise_fails_without_a_group(tmp_path):
     devices = {k: v for k, v in DEVICE_VOLTS.items() if "xamp1" not in k}
     noise_folder(tmp_path, devices, math.sqrt(sum(v * v for v in devices.values())))
