@@ -494,15 +494,46 @@ Noise from the restore-current ceiling
    pulses 5, 50 and 199, so the train misses by 4 e at pulse 199. The train at ss_hot
    was not run with this setting.
 
-Stability bench without an operating point at ss_cold and ss_hot
-   With the 1:192 holder the stability bench found no operating point at ss_cold while
-   the hold node was free. Tying the hold node to 0.6 V through 1 Gohm cured ss_cold but
-   lost the operating point at ss_hot. With 100 Gohm both converge. Against the holder
-   loop's conductance of about 1 uS, the tie moves the rest level by microvolts. The
-   closed-loop transient then stalled on its first step with the 1e12 H choke, so the
-   choke is set to 1 uH for that run. Stability bench (schematic): holder margin 85.6
-   degrees at tt, 86.9 at ss_hot and 83.8 at ss_cold; shaper 75.8, 83.0 and 82.0
-   degrees.
+Benches without a grip on the hold node
+   The hold node integrates picoamperes on 10 pF, and the operating-point search has
+   little grip on it. With the 1:192 holder the stability bench (gmin 1e-12 S) found no
+   operating point at ss_cold with the node free. A tie to 0.6 V through 1 Gohm lost
+   ss_hot instead, and 100 Gohm lost ss_cold again in a clean-clone run. A bisection of
+   the forced hold level, looking for zero net holder current, was slow, because every
+   operating point needed gmin stepping. On the extracted shaper at ss_cold, 2 of 7
+   fresh operating points at a forced level landed in a false state. In that state the
+   hold node, or the summing node, sat near 0 V (70 mV) and the output was railed; a
+   singular-matrix warning came first. Parking the output below VBL with a current
+   drawn from the free hold node failed for a real reason: at ss_hot the restore
+   branch gives at most about 1.1 nA, so no state 20 mV below VBL exists with the node
+   free.
+   The cause of the false states was the 1e14 ohm that rshunt put from every node to
+   ground. Op-only runs of the stability deck at ss_cold failed with gmin 1e-12, 1e-14
+   and 1e-15 S, and reached the false state at 1e-13 S. With 1e13 or 1e12 ohm they reached
+   the normal state (hold 0.494 V, output 0.300 V). So did the shaper's own bench at
+   ss_cold, which gave the false state at 1e14 ohm. The channel and the shaper now use
+   1e13 ohm (0.1 pA a volt against the holder's 85 pA pull-down). The stability bench
+   keeps the hold node free for the loops and the transient, and forces it through
+   R_hold = 1 ohm only for the sweeps below VBL. A switch model in place of R_hold
+   stopped that sweep at ss_cold ("trouble with hold_switch").
+
+Extracted shaper slower than its schematic
+   The extraction puts 18.5 fF beside each of the three 400 fF feedback capacitors
+   (SUM to out1, N2A to out2a, N2B to OUT): the metal3 plate wiring under the metal4
+   top-plate wiring. With the wiring at out1, out2a and OUT (120 to 180 fF each) the
+   pulse slows as well. At tt, on the noise bench (preamplifier and injector extracted
+   in both runs), the shaper's schematic gives 38.66 uV/e, 0.89 us and 180.05 e of
+   ENC. Its extraction gives 35.51 uV/e, 0.96 us and 183.13 e. Over the corners the
+   extracted channel's ENC is 174.9 to 193.7 e, within the 198 e target at every corner.
+   The 180 e typical target is missed by 3.1 e.
+
+Stage 2a margin on the extracted shaper
+   On the extracted shaper, stage 2a's loop kept only 59.3 deg of margin at tt and 53.2
+   deg at ff_cold (crossover 8.4 and 10.1 MHz), against 75.8 and 67.2 deg on the
+   schematic. The wiring at out2a and at the amplifier's mirror node brings its second
+   pole down. A larger Miller capacitor alone (cc 15.8 to 18 um a side) gave 68.1 deg at
+   tt but 59.6 deg at ff_cold. The output stage now runs at 8 uA (k2 = 2, as in stage
+   2b), which moves that pole up.
 
 Holder's second state at ss with nominal passives
    At ss, 0 C and 1.71 V with nominal passives (a crossing, ``make crossings``) the
