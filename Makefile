@@ -4,7 +4,7 @@ BLOCKS  := signoff/ophwin_preamp.toml signoff/ophwin_shaper.toml signoff/ophwin_
 CORNER  ?= tt
 VVP     := build/rtl/ophwin_counters.vvp
 
-.PHONY: all rtl count leakage train bench-% test signoff blocks crossings clean layout reduced
+.PHONY: all rtl count leakage train bench-% test signoff blocks crossings clean layout reduced layout-png
 
 all: rtl
 
@@ -52,6 +52,13 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl layout/finish.tcl
 	mkdir -p build
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/$*.layout.log 2>&1
 	grep -E 'DRC_TOTAL|NET_CLASH_TOTAL' build/$*.layout.log
+
+# the layout pictures in doc/, rendered from the GDS by KLayout's Python module
+PYTHON_EXE ?= python3
+layout-png: layout
+	$(PYTHON_EXE) -m ophwin.layout_png build/gds/ophwin_injector.gds doc/ophwin_injector_layout.png 900 950
+	$(PYTHON_EXE) -m ophwin.layout_png build/gds/ophwin_preamp.gds doc/ophwin_preamp_layout.png 1000 1000
+	$(PYTHON_EXE) -m ophwin.layout_png build/gds/ophwin_shaper.gds doc/ophwin_shaper_layout.png 300 1500
 
 # Magic's extraction with parallel fingers and resistor segments merged, for simulation
 reduced: layout

@@ -3,7 +3,8 @@ Layout
 
 Every drawn cell has a Magic script in layout/ that places the kit's generated devices,
 wires them and writes build/gds/CELL.gds (``make layout``). The script runs Magic's full
-DRC deck before it writes the GDS and prints the count as ``DRC_TOTAL``.
+DRC deck before it writes the GDS and prints the count as ``DRC_TOTAL``. The pictures
+below are rendered from those GDS files by ``make layout-png`` (ophwin/layout_png.py).
 
 Injector
 --------
