@@ -30,22 +30,23 @@ Ip_holder VSSA SHAPER_OUT DC 0 AC 0
 .param electron = 1.602176634e-19
 Icharge VSSA IN PULSE(0 {9000*electron/10n} 1u 1n 1n 9n 1)
 
-* hold-node access
-* The loops are measured with the hold node free, at the operating point that the
-* other benches find. For the holder's states below VBL, V_hold forces the node
-* through R_hold, set to 1 ohm, and the 1e12 H choke, which is open at the loops'
-* frequencies, and parks the output 10 and 20 mV below VBL. R_hold is 1e15 ohm for the
-* free runs and the closed-loop transient. Ties of 1 and 100 Gohm, in place of the free
-* node, each lost the operating point at one corner or another.
+* parks the output below VBL for the holder's states: the hold node is forced at DC
+* through 1e12 H, which is open at the loop's frequencies. Between those runs 100 Gohm
+* ties the hold node to 0.6 V: the free hold node gives no operating point at ss_cold,
+* and 1 Gohm gives none at ss_hot. Against the holder loop's conductance of about 1 uS
+* the tie moves the rest level by a few microvolts.
 V_hold hold_force VSSA DC 0.6
-R_hold hold_force hold_series 1e15
+R_hold hold_force hold_series 1e11
 L_hold hold_series xshp.hold 1e12
+
+* The holder's sweeps do not converge at ss_hot with the low gmin of the other benches;
+* a gmin of 1e-12 S moves the rest level by about 1 mV, which the loop gains do not see.
+.options gmin=1e-12
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-
 
 * preamp loop
 alter Vp_preamp acmag = 1
@@ -131,18 +132,16 @@ alter Ip_holder acmag = 0
 * VBL draws no current, so the pin sits at the 0.30 V of its source
 set level_10 = 0.29
 set level_20 = 0.28
-* The sweep starts from the free rest level of the hold node, forced there, and runs
-* down in 0.5 mV steps, so every point continues from a converged neighbour. These
-* sweeps do not converge at ss_hot with the channel's gmin of 1e-15 S; 1e-12 S moves the
-* rest level by about 1 mV, which the loop gains do not see.
+* The sweep starts from the rest level of the hold node, forced there, and runs down in
+* 0.5 mV steps, so every point continues from a converged neighbour. Sweeps from a hold
+* level that turns the holder's device off stopped at 0.63 and 0.705 V at ss_hot, and
+* at ss_cold a sweep 40 mV long stopped at 0.461 V, well past the two levels it needs.
 op
 let rest_hold = v(xshp.hold)
-set rest_hold = "$&rest_hold"
-option gmin=1e-12
-alter V_hold dc = $rest_hold
+let sweep_end = rest_hold - 25e-3
+alter V_hold dc = $&rest_hold
 alter R_hold = 1
-let sweep_end = $rest_hold - 25e-3
-dc V_hold $rest_hold $&sweep_end -0.5m
+dc V_hold $&rest_hold $&sweep_end -0.5m
 meas dc coarse_10 when v(SHAPER_OUT)=$level_10 cross=1
 meas dc coarse_20 when v(SHAPER_OUT)=$level_20 cross=1
 set coarse_10 = $&coarse_10
@@ -182,10 +181,11 @@ let ti_im = imag(ti)
 wrdata loop_holder_below_20_i.txt ti_re ti_im
 alter Ip_holder acmag = 0
 
-* closed-loop response with the hold node free again
-* The 1e12 H choke stalls the transient's first step, so it goes to 1 uH here.
-option gmin=1e-15
-alter R_hold = 1e15
+* closed-loop response, with the hold node tied by 100 Gohm again
+* The 1e12 H choke stalls the transient's first step, so it goes to 1 uH here: the tie
+* to 10 pF is then a 1 s time constant against the 9 us run.
+alter V_hold dc = 0.6
+alter R_hold = 1e11
 alter L_hold = 1u
 save v(xpre.out) v(xshp.out1) v(SHAPER_OUT)
 tran 1n 9u 0 5n

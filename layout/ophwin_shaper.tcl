@@ -325,13 +325,13 @@ proc amp_rows {p k1 k2 inp inn out} {
 # amplifiers
 set rows {}
 set rows [concat $rows [amp_rows a2b 2 2 vrefb G2B OUT]]
-set rows [concat $rows [amp_rows a2a 2 2 VIN_REP G2A out2a]]
+set rows [concat $rows [amp_rows a2a 2 1 VIN_REP G2A out2a]]
 set rows [concat $rows [amp_rows a1 8 1 VIN_REP G1 out1]]
 
 # Compensation capacitors face the zero resistors below them, and the stage capacitors
 # face the stage resistors above them, so that each pair meets on one track.
 lappend rows [list cap caps_cc {} {
-    {xa1cc 28 a1_z out1 down 0.0 down} {xa2acc 18 a2a_z out2a down 0.0 down} {xa2bcc 22.2 a2b_z OUT down 0.0 down}}]
+    {xa1cc 28 a1_z out1 down 0.0 down} {xa2acc 15.8 a2a_z out2a down 0.0 down} {xa2bcc 22.2 a2b_z OUT down 0.0 down}}]
 
 # resistor band: stage 1, stage 2a input and feedback, reference divider with the
 # stage 2b units it copies, zero resistors
