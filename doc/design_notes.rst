@@ -498,24 +498,34 @@ Benches without a grip on the hold node
    The hold node integrates picoamperes on 10 pF, and the operating-point search has
    little grip on it. With the 1:192 holder the stability bench (gmin 1e-12 S) found no
    operating point at ss_cold with the node free. A tie to 0.6 V through 1 Gohm lost
-   ss_hot instead, and 100 Gohm lost ss_cold again in a clean-clone run. A bisection of
-   the forced hold level, looking for zero net holder current, was slow, because every
-   operating point needed gmin stepping. On the extracted shaper at ss_cold, 2 of 7
-   fresh operating points at a forced level landed in a false state. In that state the
-   hold node, or the summing node, sat near 0 V (70 mV) and the output was railed; a
-   singular-matrix warning came first. Parking the output below VBL with a current
-   drawn from the free hold node failed for a real reason: at ss_hot the restore
-   branch gives at most about 1.1 nA, so no state 20 mV below VBL exists with the node
-   free.
-   The cause of the false states was the 1e14 ohm that rshunt put from every node to
-   ground. Op-only runs of the stability deck at ss_cold failed with gmin 1e-12, 1e-14
-   and 1e-15 S, and reached the false state at 1e-13 S. With 1e13 or 1e12 ohm they reached
-   the normal state (hold 0.494 V, output 0.300 V). So did the shaper's own bench at
-   ss_cold, which gave the false state at 1e14 ohm. The channel and the shaper now use
-   1e13 ohm (0.1 pA a volt against the holder's 85 pA pull-down). The stability bench
-   keeps the hold node free for the loops and the transient, and forces it through
-   R_hold = 1 ohm only for the sweeps below VBL. A switch model in place of R_hold
-   stopped that sweep at ss_cold ("trouble with hold_switch").
+   ss_hot instead, and 100 Gohm, which the bench keeps, lost ss_cold again in a
+   clean-clone run, so the stability rows stay open at ss_cold. The closed-loop
+   transient stalled on its first step with the 1e12 H choke, so the choke is 1 uH there.
+   Other ways were tried on the schematic and on the extracted shaper (``signoff sim``,
+   one corner a run):
+
+   - A bisection of the forced hold level, for zero net holder current, was slow:
+     every operating point needed gmin stepping. At ss_cold on the extracted shaper,
+     2 of 7 fresh operating points at a forced level landed in a false state. The
+     summing node sat at 70 mV and the output was railed, after a singular-matrix
+     warning.
+   - The hold node free at the channel's gmin of 1e-15 S converged on the extracted
+     shaper at tt, ss_hot and ff_cold, but not on the schematic at ss_hot and ss_cold.
+   - Forcing the node through a switch model stopped the sweep below VBL at ss_cold
+     ("trouble with hold_switch"). Forcing it through 1 ohm stopped the sweep a few
+     millivolts past the 20 mV level at ss_hot, and ngspice's error then fails the run.
+   - Parking the output below VBL with a current drawn from the free hold node failed
+     for a real reason. At ss_hot the restore branch gives at most about 1.1 nA, so
+     with the node free no state 20 mV below VBL exists.
+   - Op-only runs at ss_cold reached the normal state with 1e13 or 1e12 ohm of rshunt
+     (in place of 1e14), and the false state at 1e14 ohm with gmin 1e-13 S. In the
+     stability bench on the extracted shaper, 1e13 ohm still gave the false state.
+
+   The shaper's own ripple bench runs with the node free at a gmin of 1e-12 S. On the
+   extracted cell it then converges at all four corners (137, 125, 148 and 157 e at tt,
+   ss_hot, ss_cold and ff_cold, ``signoff sim signoff/ophwin_shaper.toml ripple``). With
+   1e-15 S it had no operating point at ss_hot and ss_cold, and at tt it settled with
+   the output 270 mV above VBL.
 
 Extracted shaper slower than its schematic
    The extraction puts 18.5 fF beside each of the three 400 fF feedback capacitors
@@ -524,16 +534,19 @@ Extracted shaper slower than its schematic
    pulse slows as well. At tt, on the noise bench (preamplifier and injector extracted
    in both runs), the shaper's schematic gives 38.66 uV/e, 0.89 us and 180.05 e of
    ENC. Its extraction gives 35.51 uV/e, 0.96 us and 183.13 e. Over the corners the
-   extracted channel's ENC is 174.9 to 193.7 e, within the 198 e target at every corner.
-   The 180 e typical target is missed by 3.1 e.
+   channel with the extracted shaper gives 174.9 to 193.7 e of ENC, within the 198 e
+   target at every corner. The 180 e typical target is missed by 3.1 e.
 
 Stage 2a margin on the extracted shaper
    On the extracted shaper, stage 2a's loop kept only 59.3 deg of margin at tt and 53.2
    deg at ff_cold (crossover 8.4 and 10.1 MHz), against 75.8 and 67.2 deg on the
    schematic. The wiring at out2a and at the amplifier's mirror node brings its second
    pole down. A larger Miller capacitor alone (cc 15.8 to 18 um a side) gave 68.1 deg at
-   tt but 59.6 deg at ff_cold. The output stage now runs at 8 uA (k2 = 2, as in stage
-   2b), which moves that pole up.
+   tt but 59.6 deg at ff_cold. An 8 uA output stage (k2 = 2, as in stage 2b) with cc = 18
+   gave 88.8 deg at tt and 82.8 deg at ff_cold, drawn, LVS-clean and DRC-clean. With that
+   stage, however, the channel on the extracted shaper lost its operating point in the
+   start-up and injector benches at ss_hot (rshunt 1e14 and 1e13 alike). The shaper
+   therefore stays at k2 = 1 in the channel, which still runs on its schematic.
 
 Holder's second state at ss with nominal passives
    At ss, 0 C and 1.71 V with nominal passives (a crossing, ``make crossings``) the

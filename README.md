@@ -23,108 +23,128 @@ rails (preamplifier VDDP, shaper-and-discriminator VDDA, logic VDDD), each 1.71 
 ## Status
 
 The whole channel exists as transistor schematics, one block a file in `cells/`, with
-the window counters in SystemVerilog simulated inside ngspice by d_cosim on Icarus. It
-counts correctly at all four corners, and at typical with 0.1 and 0.5 nA of strip
-leakage as well. It meets every binding transistor row of the specification on
-schematics, the stretch ENC at typical included. The specification judges ENC, ripple
-and the injector on extracted layouts, which do not exist yet. Two findings of the last
-review are still open: the baseline follows the pulse rate over long trains, and after
-power-up the holder needs tens of milliseconds to reach the baseline. The layouts, the
-Verilog-A model, the test-mode sequencer with its OpenROAD flow, three of the four
-planted faults and the datasheet are not built yet. `signoff/pending` lists every open
-item with its measured value, and CI prints it.
+the window counters in SystemVerilog simulated inside ngspice by d_cosim on Icarus. The
+preamplifier, the shaper and the injector are drawn in Magic by scripts in `layout/`,
+each DRC-clean and LVS-matched in its own configuration. The channel's rows run on the
+reduced extractions of the preamplifier and the injector and, for now, on the shaper's
+schematic: with the extracted shaper some benches lost their operating point (see
+`extracted_rows` in `signoff/pending` and the design notes). The shaper's own ripple
+row runs on its extraction. The stability rows are not measured at ss_cold, where the
+stability bench finds no operating point. The 1 ms pulse train still moves the
+baseline by 104 e at pulse 199 at tt (target 100 e). The Verilog-A model, the test-mode
+sequencer with its OpenROAD flow, two of the four planted faults and the datasheet are
+not built yet. `signoff/pending` lists every open item with its measured value, and CI
+prints it.
 
 ## Results
 
-Every figure in the first two tables comes from one CI run (`bash .ci/run` on a clean
-clone, `signoff run` on both configurations), with the blocks simulated as schematics with junction areas
-and estimated wire loads. No layout is drawn or extracted yet, and no figure comes from
-a model. The worst value is taken over the corners tt, ss_hot, ss_cold and ff_cold
-unless the row names fewer.
+Every figure below comes from one clean-clone CI run (`bash .ci/run` on commit
+f8177c6, `signoff run` on every configuration). In the channel's rows the preamplifier
+and the injector are their reduced extractions and the bias block, the shaper and the
+discriminators are schematics ("mixed" below). The block rows run on the block's own
+extraction. No figure comes from a model. The worst value is taken over the corners tt,
+ss_hot, ss_cold and ff_cold unless the row names fewer.
 
 | Row | Limit | Worst | Where | View | Bench | Status |
 |---|---|---|---|---|---|---|
-| ENC, 3 pF and 1 nA | 220 e | 189.3 e | ss_hot | schematic | noise | met |
-| ENC at typical (stretch) | 180 e | 174.3 e | tt | schematic | noise | met |
-| Shaper linearity, 1,000 to 12,000 e | 2% | 0.070% | ff_cold | schematic | linearity | met |
-| Low counts, 20 pulses of 8,450 and 9,540 e at 200 kHz | 20 | 20 | every corner | schematic | count | met |
-| High counts, same pulses | 10 | 10 | every corner | schematic | count | met |
-| Low and high counts with 100 pA of leakage (own rows) | 20, 10 | 20, 10 | tt | schematic | count_leakage_100p | met |
-| Low and high counts with 500 pA of leakage (own rows) | 20, 10 | 20, 10 | tt | schematic | count_leakage_500p | met |
-| Low threshold dispersion | 100 e rms | 70.7 e | tt, 30 samples | schematic | dispersion | met |
-| High threshold dispersion | 100 e rms | 74.3 e | tt, 30 samples | schematic | dispersion | met |
-| Ripple, output movement | 200 e | 135.2 e | ff_cold | schematic | ripple | met |
-| Ripple, counts at 1,500 e | 0 | 0 | every corner | schematic | ripple | met |
-| Injector, deviation from best line | 120 e | 2.3 e | ss_hot | schematic | injector | met |
-| Analog power | 1.3 mW | 1.06 mW | tt | schematic | power | met |
-| Preamplifier phase margin | 60 deg | 110.0 deg | ff_cold | schematic | stability | met |
-| Shaper and holder phase margin | 60 deg | 66.4 deg | ff_cold | schematic | stability | met |
-| Bias start-up to 2% | 50 us | 24.5 us | ss_cold | schematic | startup | met |
+| ENC, 3 pF and 1 nA | 220 e | 190.0 e | ss_hot | mixed | noise | met |
+| ENC at typical (stretch) | 180 e | 180.05 e | tt | mixed | noise | missed by 0.05 e |
+| Shaper linearity, 1,000 to 12,000 e | 2% | 0.063% | ff_cold | mixed | linearity | met |
+| Low counts, 20 pulses of 8,450 and 9,540 e at 200 kHz | 20 | 20 | every corner | mixed | count | met |
+| High counts, same pulses | 10 | 10 | every corner | mixed | count | met |
+| Low and high counts with 100 pA of leakage (own rows) | 20, 10 | 20, 10 | tt | mixed | count_leakage_100p | met |
+| Low and high counts with 500 pA of leakage (own rows) | 20, 10 | 20, 10 | tt | mixed | count_leakage_500p | met |
+| Low threshold dispersion | 100 e rms | 81.7 e | tt, 30 samples | mixed | dispersion | met |
+| High threshold dispersion | 100 e rms | 72.1 e | tt, 30 samples | mixed | dispersion | met |
+| Ripple, output movement | 200 e | 148.0 e | ff_cold | mixed | ripple | met |
+| Ripple, counts at 1,500 e | 0 | 0 | every corner | mixed | ripple | met |
+| Injector, deviation from best line | 120 e | 2.4 e | ss_hot | mixed | injector | met |
+| Analog power | 1.3 mW | 1.06 mW | tt | mixed | power | met |
+| Preamplifier phase margin | 60 deg | 108.4 deg | ff_cold | mixed | stability | met at tt, ss_hot, ff_cold; no operating point at ss_cold (pending) |
+| Shaper and holder phase margin | 60 deg | 67.2 deg | ff_cold | mixed | stability | met at tt, ss_hot, ff_cold; no operating point at ss_cold (pending) |
+| Bias start-up to 2% | 50 us | 24.5 us | ss_cold | mixed | startup | met |
 | Counter bench failures, unknowns after reset | 0 | 0 | Icarus | RTL | logic | met |
-| Holder overshoot after -3,000 e (own row) | 10% | 3.1% | ff_cold | schematic | overshoot | met |
-| Second of two code-15 strobes 1.7 ms apart (own row) | 0.99 to 1.01 | 0.9992 | ss_hot | schematic | injector | met |
-| Reset Isat, every mismatch sample (own row) | 1.29 nA | 1.367 nA | ss_cold, 30 samples | schematic | reset | met |
-| ENC at ff, 70 C, 1.71 V (own row, `ophwin_crossings.toml`) | 220 e | 184.7 e | ff_hot_low | schematic | noise | met |
+| Holder overshoot after -3,000 e (own row) | 10% | 7.07% | ss_cold | mixed | overshoot | met |
+| Second of two code-15 strobes 1.7 ms apart (own row) | 0.99 to 1.01 | 0.9985 | ss_hot | mixed | injector | met |
+| Reset Isat, every mismatch sample (own row) | 1.29 nA | 1.316 nA | ss_cold, 30 samples | mixed | reset | met |
+| Power-up: baseline within 100 e of VBL (own row) | 1,000 us | 727 us | ss_cold | mixed | powerup | met |
+| Power-up: one count on each discriminator (own rows) | 1, 1 | 1, 1 | tt, ss_cold | mixed | powerup | met |
+| ENC at ff, 70 C, 1.71 V (own row, `ophwin_crossings.toml`) | 220 e | 190.8 e | ff_hot_low | mixed | noise | met |
+| Preamplifier ENC alone (`ophwin_preamp.toml`) | 220 e | 177.0 e | ff_cold | extracted | noise (preamp_enc.sp) | met |
+| Shaper ripple shift alone (`ophwin_shaper.toml`) | 200 e | 157.0 e | ff_cold | extracted | ripple (shaper_ripple.sp) | met |
+| Injector INL alone (`ophwin_injector.toml`) | 120 e | 2.4 e | ss_hot | extracted | injector (injector_inl.sp) | met |
 | Model agreement, model rate, flow slack and routing | | | | | | not built |
+
+The three drawn blocks are DRC-clean (Magic's full deck in their scripts and signoff's
+DRC) and LVS-matched in their own configurations, which end in SIGNOFF PASS. The
+channel ends in SIGNOFF OPEN: the stability rows at ss_cold and the unbuilt model and
+flow rows are on the pending list.
 
 Other figures that the same run prints:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Gain at the peak (uV/e) | 38.7 | 34.3 | 34.4 | 43.8 |
-| Peaking time (us) | 0.88 | 1.11 | 1.07 | 0.68 |
-| Isat of the reset device (nA) | 1.85 | 1.62 | 1.60 | 2.19 |
-| ENC, reset (Mf and Mpz) (e) | 98.9 | 108.0 | 93.7 | 93.2 |
-| ENC, strip leakage (e) | 78.4 | 89.2 | 87.6 | 68.7 |
-| ENC, input device (e) | 71.7 | 73.4 | 63.9 | 72.5 |
-| ENC, fold (e) | 46.5 | 45.1 | 42.3 | 48.7 |
-| ENC, shaper stage 1 (e) | 40.4 | 46.4 | 41.6 | 36.4 |
-| ENC, bias (e) | 41.1 | 42.7 | 42.7 | 36.9 |
-| ENC, the rest (e) | 62.0 | 69.5 | 62.8 | 57.0 |
-| Baseline before pulse 5 / 20 of the count bench (e) | -40 / -57 | +67 / +36 | +34 / -10 | -31 / -49 |
-| Ripple, output movement (e) | 114 | 95 | 98 | 135 |
-| Preamplifier crossover / closed-loop bandwidth (MHz) | 4.44 / 2.65 | 4.61 / 2.67 | 5.33 / 2.74 | 4.13 / 2.70 |
-| Preamplifier rise, 10 to 90% (ns), overshoot | 141, 0 | 152, 0 | 149, 0 | 143, 0 |
-| Holder margin at rest / 10 / 20 mV below VBL (deg) | 85.6 / 66.8 / 82.7 | 86.5 / 83.8 / 85.6 | 86.4 / 82.2 / 84.4 | 85.0 / 84.5 / 76.5 |
-| Shaper undershoot after 9,000 e (%), zero crossings | 0.35, 0 | 0.36, 0 | 0.19, 0 | 0.25, 0 |
-| Injector charge per step (e) | 747 | 931 | 906 | 596 |
-| Injector step, 0 to 70 C (ppm/C) | 409 | 393 | 393 | 480 |
-| Charge in the 2 us after a falling strobe (e) | -43 | -40 | -40 | -47 |
+| Gain at the peak (uV/e) | 38.7 | 34.3 | 34.4 | 43.7 |
+| Peaking time (us) | 0.89 | 1.13 | 1.08 | 0.70 |
+| ENC, preamplifier (extracted, as a whole) (e) | 140.1 | 143.3 | 126.7 | 139.3 |
+| ENC, strip leakage (e) | 80.6 | 90.6 | 91.6 | 70.3 |
+| ENC, shaper stage 1 (e) | 41.7 | 47.5 | 41.7 | 38.2 |
+| ENC, bias (e) | 44.1 | 43.4 | 45.9 | 39.6 |
+| ENC, the rest (e) | 51.2 | 56.8 | 52.5 | 47.0 |
+| Preamplifier ENC alone, extracted (e) | 170.9 | 170.6 | 155.6 | 177.0 |
+| Baseline before pulse 1 / 5 / 10 / 20 of the count bench (e) | -2 / -38 / -51 / -69 | -4 / +95 / +61 / +42 | 0 / +62 / +17 / -34 | -3 / -35 / -42 / -54 |
+| Ripple, output movement (e) | 129 | 112 | 116 | 148 |
+| Shaper's own ripple shift, extracted (e) | 137 | 125 | 148 | 157 |
+| Preamplifier crossover / closed-loop bandwidth (MHz) | 3.99 / 2.45 | 4.22 / 2.52 | not measured | 3.65 / 2.45 |
+| Stage 1 / 2a / 2b margin (deg) | 98.7 / 75.8 / 84.9 | 98.2 / 83.0 / 89.1 | not measured | 95.8 / 67.2 / 79.0 |
+| Holder margin at rest / 10 / 20 mV below VBL (deg) | 85.6 / 87.3 / 87.7 | 86.9 / 87.5 / 87.9 | not measured | 86.4 / 87.9 / 88.3 |
+| Preamplifier rise, 10 to 90% (ns), overshoot | 155, 0 | 165, 0 | not measured | 159, 0 |
+| Shaper undershoot after 9,000 e (%), zero crossings | 0.31, 0 | 0.22, 0 | not measured | 0.30, 0 |
+| Holder overshoot after -3,000 e (%) | 2.9 | 2.9 | 7.1 | 1.9 |
+| Injector charge per step (e) | 802 | 991 | 962 | 648 |
+| Injector step, 0 to 70 C (ppm/C) | 429 | 413 | 413 | 501 |
+| Charge in the 2 us after a falling strobe (e) | -36 | -32 | -33 | -40 |
+| Power-up: baseline settled (us) | 497 | | 727 | |
 
-The ENC groups are ngspice's per-device noise summed by block: the reset is Mf and its
-19 Mpz copies, the input device is the preamplifier's pair, the fold is its sink and
-cascode, stage 1 is the first shaper amplifier, and the bias group takes the bias block
-and the preamplifier's bias filters. The injector step follows the MIM corner and the
-process through the CTAT share of its current, so thresholds are placed from a gain
-measured with a known strip charge, never from the injector. The charge after a
-falling strobe is mostly the plate's return current over those 2 us, not switch charge.
+The ENC groups are ngspice's per-device noise summed by block. The extracted
+preamplifier's devices carry the extractor's numbers, so it is one group (reset, input
+device, fold and its own bias filters together); the bias group is the bias block. The
+injector step follows the MIM corner and the process through the CTAT share of its
+current, so thresholds are placed from a gain measured with a known strip charge, never
+from the injector. The charge after a falling strobe is mostly the plate's return
+current over those 2 us, not switch charge.
 
 The loop gains are measured at the joints that the channel top closes between cell
 ports, with a voltage and a current injected at each joint, so the same bench runs on
-extracted cells. The preamplifier's loop gain stays close to unity over several MHz,
-because the 2 pF of Cpz stop loading its output above stage 1's crossover, so its
-crossover frequency moves a lot between corners while its margin does not. The
-stability bench therefore also prints the closed-loop bandwidth that follows from the
-loop gain, and the rise, overshoot and ringing of the preamplifier, stage 1 and shaper
-outputs after a 9,000 e charge.
+extracted cells. The stability bench also prints the closed-loop bandwidth that follows
+from the loop gain, and the rise, overshoot and ringing of the preamplifier, stage 1 and
+shaper outputs after a 9,000 e charge.
 
-That CI run took 135 CPU-minutes (user plus sys) and 24.5 minutes on 8 cores. Runs
-outside CI, on schematics (`make train`, on the design as it stands here):
+With the extracted shaper in place of its schematic (runs of single benches, `signoff
+sim`, not the CI run above) the ENC is 183.1 e at tt and 174.9 to 193.7 e over the
+corners, and stage 2a's margin falls to 59.3 deg at tt; see `extracted_rows` in
+`signoff/pending` and the design notes.
+
+That CI run took 135 CPU-minutes (user plus sys: 8,049 s and 78 s) and 25.7 minutes on
+8 cores. Runs outside CI, on schematics (`make train`, schematic shaper, extracted
+preamplifier and injector, with the holder as it stands here):
 
 | Run | Figure | tt | ss_hot |
 |---|---|---|---|
-| `make train` | baseline before pulse 5 of a 1 ms train at 200 kHz (e) | -48 | +9 |
-| `make train` | baseline before pulse 50 (e) | -108 | -33 |
-| `make train` | baseline before pulse 199 (e) | -396 | -143 |
+| `make train` | baseline before pulse 5 of a 1 ms train at 200 kHz (e) | -45.5 | not run |
+| `make train` | baseline before pulse 50 (e) | -94.7 | not run |
+| `make train` | baseline before pulse 199 (e) | -104.2 | not run |
 
 The train's target is 100 e at every recorded pulse, which the present holder misses
-(`holder_rate` in the pending list). The crossings of the specification's ranges are in
-`doc/crossings.rst`, and the leakage each corner carries comes from `make leakage`.
+at tt by 4 e (`holder_rate` in the pending list). The crossings of the specification's
+ranges are in `doc/crossings.rst` (run before the holder's last change), and the
+leakage each corner carries comes from `make leakage`.
 
 ## Tools and set-up
 
 The project needs `signoff`, the sign-off command installed on the design machines,
-together with ngspice (with d_cosim), Icarus Verilog and Python 3 with NumPy. Only a
+together with ngspice (with d_cosim), Icarus Verilog, Magic with the SKY130 kit, and
+Python 3 with NumPy (KLayout's Python module only for `make layout-png`). Only a
 `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
 
@@ -144,8 +164,9 @@ Other targets: `make bench-NAME CORNER=ss_hot` runs one bench at one corner,
 crossings kept as rows (`ophwin_crossings.toml`) and the preamplifier, shaper and
 injector on their own rows (`ophwin_preamp.toml`, `ophwin_shaper.toml`,
 `ophwin_injector.toml`). The channel's benches are listed once, in
-`benches/channel.toml`. Until a block is drawn its configuration has `layout = ""`,
-so signoff simulates its schematic and notes the missing layout.
+`benches/channel.toml`. `make layout` builds the three GDS files from their scripts,
+`make reduced` extracts them and merges parallel fingers and resistor segments
+(`ophwin/reduce.py`), and `make layout-png` renders the pictures in `doc/layout.rst`.
 
 The block rows load each block as the channel does. The preamplifier's ENC is read
 from the current it sends into the shaper's summing node (`benches/preamp_enc.sp`),
@@ -160,6 +181,7 @@ Mpz's conductance, with the discriminators as its load. The injector's bench
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and the channel top `ophwin_channel.spice` |
+| `layout/` | the Magic scripts that draw the preamplifier, the shaper and the injector, with their shared helpers |
 | `rtl/` | window counters in SystemVerilog, their d_cosim wrapper and testbench |
 | `benches/` | the ngspice decks that signoff runs; `benches/blocks/` holds the bring-up decks of each block |
 | `ophwin/` | measurement and post-processing code in Python |
