@@ -222,8 +222,8 @@ def channel_groups(devices):
         groups = (("preamp", ("xch.xpre.*",)), ("leakage", ("rshot",)))
         bias = ("xch.xbias.*",)
     else:
-        groups = preamp_groups("xch.")[:4]
-        bias = preamp_groups("xch.")[4][1]
+        *groups, (_, bias) = preamp_groups("xch.")
+        groups = tuple(groups)
     if extracted_cell(devices, "xch.xshp"):
         groups += (("shaper", ("xch.xshp.*",)),)
     else:

@@ -91,27 +91,6 @@ DRAWN_DEVICE_VOLTS = {
 }
 
 
-@pytest.mark.parametrize("reverse", [False, True])
-def test_noise_takes_an_extracted_preamplifier_whole(tmp_path, reverse):
-    devices = DRAWN_DEVICE_VOLTS
-    devices = dict(reversed(list(devices.items()))) if reverse else devices
-    noise_folder(tmp_path, devices, math.sqrt(sum(v * v for v in devices.values())))
-    figures = post.noise(str(tmp_path))
-    expected = {"preamp_e": math.hypot(100, 70), "leakage_e": 80, "stage1_e": 30, "bias_e": 20,
-                "rest_e": 15}
-    for name, value in expected.items():
-        assert figures[name] == pytest.approx(value, rel=2e-3), name
-    assert "reset_e" not in figures
-
-
-def test_noise_refuses_a_half_named_preamplifier(tmp_path):
-    devices = dict(DRAWN_DEVICE_VOLTS)
-    devices["m.xch.xpre.xmf.msky130_fd_pr__pfet_01v8_lvt"] = 1e-3
-    noise_folder(tmp_path, devices, math.sqrt(sum(v * v for v in devices.values())))
-    with pytest.raises(measure.MeasureError):
-        post.noise(str(tmp_path))
-
-
 # both drawn cells: the shaper's devices are numbered as well
 DRAWN_SHAPER_VOLTS = {
     "m.xch.xpre.x2.msky130_fd_pr__pfet_01v8_lvt": 4.0e-3,
@@ -123,23 +102,38 @@ DRAWN_SHAPER_VOLTS = {
     "m.xch.xdisl.xm1.msky130_fd_pr__nfet_01v8": 0.6e-3,
 }
 
+# each drawn case: its devices, the groups it must give and the group it must not
+DRAWN_CASES = {
+    "preamplifier": (DRAWN_DEVICE_VOLTS,
+                     {"preamp_e": math.hypot(100, 70), "leakage_e": 80, "stage1_e": 30,
+                      "bias_e": 20, "rest_e": 15},
+                     "reset_e"),
+    "shaper": (DRAWN_SHAPER_VOLTS,
+               {"preamp_e": math.hypot(100, 70), "leakage_e": 80, "shaper_e": 32.5,
+                "bias_e": 20, "rest_e": 15},
+               "stage1_e"),
+}
+
 
 @pytest.mark.parametrize("reverse", [False, True])
-def test_noise_takes_an_extracted_shaper_whole(tmp_path, reverse):
-    devices = DRAWN_SHAPER_VOLTS
+@pytest.mark.parametrize("case", sorted(DRAWN_CASES))
+def test_noise_takes_a_drawn_cell_whole(tmp_path, case, reverse):
+    devices, expected, absent = DRAWN_CASES[case]
     devices = dict(reversed(list(devices.items()))) if reverse else devices
     noise_folder(tmp_path, devices, math.sqrt(sum(v * v for v in devices.values())))
     figures = post.noise(str(tmp_path))
-    expected = {"preamp_e": math.hypot(100, 70), "leakage_e": 80, "shaper_e": 32.5,
-                "bias_e": 20, "rest_e": 15}
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, rel=2e-3), name
-    assert "stage1_e" not in figures
+    assert absent not in figures
 
 
-def test_noise_refuses_a_half_named_shaper(tmp_path):
-    devices = dict(DRAWN_SHAPER_VOLTS)
-    devices["m.xch.xshp.xamp1.xm1.msky130_fd_pr__nfet_01v8"] = 1e-3
+@pytest.mark.parametrize("devices, named", [
+    (DRAWN_DEVICE_VOLTS, "m.xch.xpre.xmf.msky130_fd_pr__pfet_01v8_lvt"),
+    (DRAWN_SHAPER_VOLTS, "m.xch.xshp.xamp1.xm1.msky130_fd_pr__nfet_01v8"),
+])
+def test_noise_refuses_a_half_named_cell(tmp_path, devices, named):
+    devices = dict(devices)
+    devices[named] = 1e-3
     noise_folder(tmp_path, devices, math.sqrt(sum(v * v for v in devices.values())))
     with pytest.raises(measure.MeasureError):
         post.noise(str(tmp_path))
