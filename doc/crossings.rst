@@ -5,8 +5,10 @@ The four corners of the sign-off hold the process, the rails, the temperature an
 passives together. The crossings below pull them apart, as the specification's ranges
 allow, and each block's shortest bench runs there once, outside CI. ``make crossings``
 runs them from ``benches/crossings.toml``, one run folder and one thread a run. All
-figures are from schematics, from the run of that target on the design as it stands in
-this revision, at the bench named in each column.
+figures are from schematics, from the run of that target at revision 47b7cdc, at the
+bench named in each column. That run came before the holder's 1:192 restore pair and
+before the channel ran on the extracted preamplifier and injector; the target has not
+been run again since.
 
 .. list-table:: Crossings
    :header-rows: 1
