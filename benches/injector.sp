@@ -10,6 +10,11 @@ xch IN VTHL VTHH VBL CODE3 CODE2 CODE1 CODE0 STROBE VCAL DISC_L DISC_H SHAPER_OU
 * logic level for the code lines
 Vlevel logic_level 0 {vdd_dig}
 
+* Gear integration: with the trapezoidal rule the detector's output rang between -0.4
+* and 1.9 V after a code-2 pulse at ss_cold on the extracted shaper, lifted the hold
+* node by 8 mV through the time-out's switches, and the run stopped on a too-small step.
+.options method=gear
+
 .control
 set num_threads=1
 set wr_singlescale

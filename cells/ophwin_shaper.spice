@@ -72,7 +72,7 @@ XR2AF6 r2af5 r2af6 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
 XR2AF7 r2af6 r2af7 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
 XR2AF8 r2af7 out2a VSSA sky130_fd_pr__res_high_po w=0.35 l=100
 XC2A N2A out2a sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF
-xamp2a VIN_REP G2A out2a vbn IB_SHP VDDA VSSA ophwin_shaper_amp k1=2 k2=1 cc=15.8 rz=30 $ unity-gain crossover near 16 MHz
+xamp2a VIN_REP G2A out2a vbn IB_SHP VDDA VSSA ophwin_shaper_amp k1=2 k2=1 cc=18 rz=45 $ zero on the second pole of the drawn output node, 74 deg or more
 
 * baseline follower for the stage 2b reference divider
 XBT bt IB_SHP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA tail

@@ -543,10 +543,35 @@ Stage 2a margin on the extracted shaper
    schematic. The wiring at out2a and at the amplifier's mirror node brings its second
    pole down. A larger Miller capacitor alone (cc 15.8 to 18 um a side) gave 68.1 deg at
    tt but 59.6 deg at ff_cold. An 8 uA output stage (k2 = 2, as in stage 2b) with cc = 18
-   gave 88.8 deg at tt and 82.8 deg at ff_cold, drawn, LVS-clean and DRC-clean. With that
-   stage, however, the channel on the extracted shaper lost its operating point in the
-   start-up and injector benches at ss_hot (rshunt 1e14 and 1e13 alike). The shaper
-   therefore stays at k2 = 1 in the channel, which still runs on its schematic.
+   gave 88.8 deg at tt and 82.8 deg at ff_cold, but with that stage the channel on the
+   extracted shaper lost its operating point in the start-up and injector benches at
+   ss_hot. A longer zero resistor alone moved the crossover up with the zero: rz 40, 50
+   and 60 um gave 68.1, 65.9 and 48.5 deg at tt and 60.9, 59.7 and 47.0 deg at ff_cold.
+   The fix keeps the 4 uA output stage and the operating point, and changes only the
+   compensation, which carries no DC: cc 18 um with rz 45 um puts the zero onto the
+   drawn second pole. On the extracted shaper stage 2a then keeps 82.0, 87.8, 86.8 and
+   75.8 deg at tt, ss_hot, ss_cold and ff_cold (crossover 9.0, 8.2, 6.6 and 10.4 MHz;
+   ``signoff sim`` of the stability bench, one corner a run). The scan took cc 18 and 20
+   with rz 35, 40 and 45 at tt and ff_cold on an edited copy of the reduced extraction;
+   the chosen pair was then drawn, and is DRC-clean and LVS-matched.
+
+Start-up bench at 0.2 V on the extracted shaper
+   With the shaper drawn, the start-up bench found no operating point at ss_hot with its
+   rails at 0.2 V: dynamic gmin, true gmin and source stepping all failed and the
+   transient fallback returned NaN on every node. The same deck converged with the
+   schematic shaper, and with the extracted one at full supply or with its rails at
+   0.3 V. The ramp now starts at 0.3 V, as in the power-up bench, where every device is
+   still off; the settling time is counted from the same instant.
+
+Injector bench rang on the trapezoidal rule
+   With the shaper drawn, the injector bench stopped on a too-small time step 50 us after
+   the code-2 strobe at ss_cold and 77 us after code 8 at ss_hot. The saved nodes showed
+   the detector output swinging between -0.37 and 1.85 V after the pulse, outside its
+   rails, and the hold node climbing 8 mV through the time-out's switches, which held the
+   output 22 mV above VBL until the time-out fired. That is the trapezoidal rule's
+   ringing on a large step, not the circuit: with Gear integration the same 5.2 ms run
+   (codes 0 to 2) gave a clean pulse, the hold node moved by 0.2 mV and the run took 15 s
+   of CPU. The bench now integrates with Gear.
 
 Holder's second state at ss with nominal passives
    At ss, 0 C and 1.71 V with nominal passives (a crossing, ``make crossings``) the

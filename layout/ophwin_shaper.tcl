@@ -331,7 +331,7 @@ set rows [concat $rows [amp_rows a1 8 1 VIN_REP G1 out1]]
 # Compensation capacitors face the zero resistors below them, and the stage capacitors
 # face the stage resistors above them, so that each pair meets on one track.
 lappend rows [list cap caps_cc {} {
-    {xa1cc 28 a1_z out1 down 0.0 down} {xa2acc 15.8 a2a_z out2a down 0.0 down} {xa2bcc 22.2 a2b_z OUT down 0.0 down}}]
+    {xa1cc 28 a1_z out1 down 0.0 down} {xa2acc 18 a2a_z out2a down 0.0 down} {xa2bcc 22.2 a2b_z OUT down 0.0 down}}]
 
 # resistor band: stage 1, stage 2a input and feedback, reference divider with the
 # stage 2b units it copies, zero resistors
@@ -343,7 +343,7 @@ lappend rows [list res resistors {} [list \
     [list 93 8 [list [list VIN_REP vrefb top {1 2 5 6}] [list out2a N2B bottom {3 4}]]] \
     [list 95 26 [list [list vrefb vblb top [concat [range 1 8] [range 17 24]]] [list N2B OUT bottom [range 9 16]]]] \
     [list 20 3 [list [list a1_z a1_n1 top 1]]] \
-    [list 30 3 [list [list a2a_z a2a_n1 top 1]]] \
+    [list 45 3 [list [list a2a_z a2a_n1 top 1]]] \
     [list 25 3 [list [list a2b_z a2b_n1 top 1]]]]]
 lappend rows [list cap caps_stage {} {
     {xc1 14 SUM out1 up 0.0 up} {xc2a 14 N2A out2a up 0.0 up} {xc2b 14 N2B OUT up 0.0 up}}]
