@@ -74,10 +74,10 @@ Cthh VTHH VSSA 2p
 .param width = 10n
 Isig SUM VSSA PULSE(0 {20*9000*electron/width} 5u 1n 1n {width-1n} 1)
 
-* With the channel's gmin of 1e-15 S the extracted cell has no operating point at
-* ss_hot and ss_cold. A gmin of 1e-12 S puts about 1 pA beside the holder's 85 pA
-* pull-down, which the ripple row does not see.
-.options gmin=1e-12
+* The bench keeps the configuration's gmin of 1e-15 S. The 1e-12 S it once needed at
+* ss_hot and ss_cold went with the holder's L = 20 pMOS devices (see the design notes),
+* and with 1e-12 S the operating point at tt and ff_cold then came from the transient
+* fallback, with the output 270 mV above VBL.
 
 .control
 set num_threads=1

@@ -41,7 +41,9 @@ XMXB CMPB CMPA VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd
 * hysteresis, 60 nA (1/170 of IB) steered into the load on the winning side
 * This moves DREF - DIN by 3 mV each way, about 6 mV of hysteresis at the comparator input,
 * and the step tracks the load resistors.
-XMHYST HYST IB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=8.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W = 2, L = 17 rather than W = 1, L = 8.5: at W = 1 the model bin's Pclm is 0.005 at tt
+* and negative at ss_cold, where ngspice then evaluates NaN on a Newton step.
+XMHYST HYST IB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=17 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMHIN DIN OUT HYST VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMHREF DREF COMP HYST VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

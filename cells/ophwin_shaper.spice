@@ -45,7 +45,7 @@ XNBN vbn vbn VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8
 
 * stage 1: charge amplifier held at VIN_REP
 xamp1 VIN_REP G1 out1 vbn IB_SHP VDDA VSSA ophwin_shaper_amp k1=8 k2=1 cc=28 rz=20 $ 16 uA tail for low 1/f noise
-XC1 SUM out1 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF for a charge gain of 5, top plate on SUM
+XC1 SUM out1 sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ about 345 fF, 365 fF with its drawn wiring: charge gain 5.5, top plate on SUM
 XR1A SUM r1a VSSA sky130_fd_pr__res_high_po w=0.35 l=100 $ ten 100 kohm units make R1
 XR1B r1a r1b VSSA sky130_fd_pr__res_high_po w=0.35 l=100
 XR1C r1b r1c VSSA sky130_fd_pr__res_high_po w=0.35 l=100
@@ -59,11 +59,13 @@ XR1J r1i out1 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
 
 * stage 2a: inverting about VIN_REP
 * Gain and time constant sit below 4.3 and 0.4 us because the amplifier
-* bandwidth adds about 0.1 us of delay. They were trimmed for 40 uV/e and
-* 0.8 us at tt.
+* bandwidth adds about 0.1 us of delay. The three stage capacitors were trimmed
+* on the extracted shaper, whose wiring adds about 18.5 fF beside each of them
+* and slows the amplifiers' outputs, for 40 uV/e and the schematic's 0.89 us
+* of peaking at tt.
 XR2AI1 out1 r2ai VSSA sky130_fd_pr__res_high_po w=0.35 l=97 $ two units, gain 4.14 with XR2AF
 XR2AI2 r2ai N2A VSSA sky130_fd_pr__res_high_po w=0.35 l=97
-XR2AF1 N2A r2af1 VSSA sky130_fd_pr__res_high_po w=0.35 l=100 $ eight 100 kohm units, 0.32 us with XC2A
+XR2AF1 N2A r2af1 VSSA sky130_fd_pr__res_high_po w=0.35 l=100 $ eight 100 kohm units, 0.29 us with XC2A and its wiring
 XR2AF2 r2af1 r2af2 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
 XR2AF3 r2af2 r2af3 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
 XR2AF4 r2af3 r2af4 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
@@ -71,7 +73,7 @@ XR2AF5 r2af4 r2af5 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
 XR2AF6 r2af5 r2af6 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
 XR2AF7 r2af6 r2af7 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
 XR2AF8 r2af7 out2a VSSA sky130_fd_pr__res_high_po w=0.35 l=100
-XC2A N2A out2a sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF
+XC2A N2A out2a sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ about 345 fF, trimmed like XC1
 xamp2a VIN_REP G2A out2a vbn IB_SHP VDDA VSSA ophwin_shaper_amp k1=2 k2=1 cc=18 rz=45 $ zero on the second pole of the drawn output node, 74 deg or more
 
 * baseline follower for the stage 2b reference divider
@@ -106,7 +108,7 @@ XRDB16 rdb15 vblb VSSA sky130_fd_pr__res_high_po w=0.35 l=95
 * stage 2b: inverting, output resting at VBL
 XR2BI1 out2a r2bi VSSA sky130_fd_pr__res_high_po w=0.35 l=93 $ two units, gain 4.09 with XR2BF
 XR2BI2 r2bi N2B VSSA sky130_fd_pr__res_high_po w=0.35 l=93
-XR2BF1 N2B r2bf1 VSSA sky130_fd_pr__res_high_po w=0.35 l=95 $ eight 95 kohm units, 0.31 us with XC2B
+XR2BF1 N2B r2bf1 VSSA sky130_fd_pr__res_high_po w=0.35 l=95 $ eight 95 kohm units, 0.28 us with XC2B and its wiring
 XR2BF2 r2bf1 r2bf2 VSSA sky130_fd_pr__res_high_po w=0.35 l=95
 XR2BF3 r2bf2 r2bf3 VSSA sky130_fd_pr__res_high_po w=0.35 l=95
 XR2BF4 r2bf3 r2bf4 VSSA sky130_fd_pr__res_high_po w=0.35 l=95
@@ -114,7 +116,7 @@ XR2BF5 r2bf4 r2bf5 VSSA sky130_fd_pr__res_high_po w=0.35 l=95
 XR2BF6 r2bf5 r2bf6 VSSA sky130_fd_pr__res_high_po w=0.35 l=95
 XR2BF7 r2bf6 r2bf7 VSSA sky130_fd_pr__res_high_po w=0.35 l=95
 XR2BF8 r2bf7 OUT VSSA sky130_fd_pr__res_high_po w=0.35 l=95
-XC2B N2B OUT sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF
+XC2B N2B OUT sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ about 345 fF, trimmed like XC1
 xamp2b vrefb G2B OUT vbn IB_SHP VDDA VSSA ophwin_shaper_amp k1=2 k2=2 cc=22.2 rz=25 $ 8 uA output stage for the 1.5 pF load
 
 * holder bias: pMOS and nMOS lines of about 110 nA
@@ -128,12 +130,22 @@ XNR nr nr VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.4 L=4 nf=1 ad=0.41 as=0.41 pd=3.
 * there moves the baseline by a fraction of a millivolt. The hold capacitor is
 * therefore MIM and not a thin-oxide MOS capacitor.
 XCH hold VDDA sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6 $ 10 pF, sets the holder's rates
-XMH1 mh hold VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two L = 20 devices in series for low gm and noise
-XMH2 SUM hold mh VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ second half of the long device
+* The long pMOS devices of the holder are stacks of L = 10 units. A single pfet_01v8
+* of W = 0.42 and L = 20 sits where its model bin's Pclm is near zero (0.001 at tt),
+* and at ss it goes negative: ngspice then evaluates NaN on a Newton step with a large
+* drain voltage, and the operating point is lost at ss_hot and ss_cold. At L = 10 the
+* same bin gives 0.35.
+XMH1 mh1 hold VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ four L = 10 units in series, L = 40, for low gm and noise
+XMH2 mh hold mh1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMH3 mh3 hold mh VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMH4 SUM hold mh3 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Standing sink at SUM, so the holder can also take current out of the node
 * when the strip leakage is near zero.
-XMK SUM nr VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 10 nA standing sink
+XMK1 SUM nr mk1 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 10 nA standing sink, four L = 5 units (see XNS1)
+XMK2 mk1 nr mk2 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMK3 mk2 nr mk3 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMK4 mk3 nr VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * restore: a one-sided transconductor
 * Only the sense device's current above that of its VBL twin (mirrored through fd)
@@ -158,10 +170,17 @@ XPM hold pd VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=12 nf=1 ad=0.12 as=0.12 p
 XKP pd dn VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 90 pA keeper, so XPD is never fully off
 
 * constant pull-down of the hold node, less the keeper's share through XPM
-XNS ps nr VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 10 nA into XPS
+* An nfet_01v8 of W = 0.42 and L = 20 has a Pclm of 0.03 at tt that goes negative at
+* ss_cold, as the pMOS above; the L = 20 nMOS devices here are four L = 5 units.
+XNS1 ps nr ns1 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 10 nA into XPS
+XNS2 ns1 nr ns2 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNS3 ns2 nr ns3 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNS4 ns3 nr VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPS ps ps VDDA VDDA sky130_fd_pr__pfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide diode in weak inversion
-XPT1 pt ps VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L = 40 in all, about 90 pA
-XPT2 dn ps pt VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ second half
+XPT1 pt1 ps VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ four L = 10 units, L = 40 in all, about 90 pA
+XPT2 pt ps pt1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPT3 pt3 ps pt VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPT4 dn ps pt3 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XDN1 dn dn VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode for the pull-down
 XDN2 hold dn VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 copy into the hold node
 
@@ -192,7 +211,8 @@ XDL quiet IB_SHP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 nf=1 ad=0.15 as
 * at 200 kHz keep it above the trip for 20 us now and then, but not for 60 us. The 20 nA
 * pull-down below then brings it back, at 2 mV/us of hold node, until the output
 * falls below the trip.
-XTC late pn VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ charging current
+XTC1 tc pn VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ charging current, two L = 10 units
+XTC2 late pn tc VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XTR late quiet VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clears the time-out below the trip
 XCTO late VSSA sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.35 pF, about 60 us
 XIP1 lateb late VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long devices limit the current of the slow input
@@ -214,7 +234,9 @@ XCM1 cm cm VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=
 XCM2 sa cm VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1:1 copy
 XSS hold busy sc VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on while tripped
 XSR sc ready sa VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ and past the time-out
-XHR1 hr1 hr VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ replica of XMH1
-XHR2 hr hr hr1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ replica of XMH2, diode
+XHR1 hr1 hr VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ replica of the XMH stack, its gates on hr
+XHR2 hr2 hr hr1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHR3 hr3 hr hr2 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHR4 hr hr hr3 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the diode end
 XHN hr nr VSSA VSSA sky130_fd_pr__nfet_01v8 W=2.1 L=4 nf=1 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ sets the floor about 200 mV under the rest level at tt
 .ends ophwin_shaper

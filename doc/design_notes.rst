@@ -555,6 +555,31 @@ Stage 2a margin on the extracted shaper
    with rz 35, 40 and 45 at tt and ff_cold on an edited copy of the reduced extraction;
    the chosen pair was then drawn, and is DRC-clean and LVS-matched.
 
+Operating points lost on a model bin at ss
+   After the stage capacitors were trimmed, the shaper's own ripple bench lost its
+   operating point at ss_hot and ss_cold, and the log showed NaN on every node. Even
+   with gmin at 1e-11 S, or a nodeset on the hold node, gmin and source stepping
+   failed. The cause is in the kit's models: a pfet_01v8 of W = 0.42 um and L = 20 um
+   falls at the long end of its bin, where the binned Pclm comes to 0.001 at tt and
+   goes negative at ss. ngspice runs with the kit's model check off, so such a device
+   evaluates to NaN as soon as a Newton step gives it a large drain voltage. The holder
+   had seven of them (XMH1, XMH2, XHR1, XHR2, XPT1, XPT2, XTC). In the failing decks the
+   same devices as series pairs of L = 10 (Pclm 0.35, same W/L) converged at both
+   corners, in the normal state with the output within 0.4 mV of VBL. The holder now
+   uses L = 10 units throughout: four in series for XMH, XHR and XPT, two for XTC.
+   One reset mismatch sample at ss_cold then still lost its operating point with NaN.
+   The same deck run with the kit's model check on named two more devices whose binned
+   Pclm is negative at ss_cold: the discriminators' XMHYST (pfet_01v8, W = 1, L = 8.5,
+   -0.009) and the holder's nfet_01v8 of W = 0.42 and L = 20 (XMK and XNS, -0.004).
+   XMHYST is now W = 2, L = 17 (Pclm 0.11 at tt, same W/L), and XMK and XNS are four
+   L = 5 units in series (0.50). With those changes an operating point of the whole
+   channel with the model check on (``signoff sim`` of the power bench, then ``op`` in
+   its folder with a spinit that leaves out ng_nomodcheck) finds no fatal parameter at
+   the four corners and the six crossings, and every one is in the normal state, with
+   the output within 0.7 mV of VBL. These devices are the likeliest cause of the false
+   states and lost operating points recorded above for the stability bench and the
+   channel at ss.
+
 Start-up bench at 0.2 V on the extracted shaper
    With the shaper drawn, the start-up bench found no operating point at ss_hot with its
    rails at 0.2 V: dynamic gmin, true gmin and source stepping all failed and the

@@ -346,7 +346,7 @@ lappend rows [list res resistors {} [list \
     [list 45 3 [list [list a2a_z a2a_n1 top 1]]] \
     [list 25 3 [list [list a2b_z a2b_n1 top 1]]]]]
 lappend rows [list cap caps_stage {} {
-    {xc1 14 SUM out1 up 0.0 up} {xc2a 14 N2A out2a up 0.0 up} {xc2b 14 N2B OUT up 0.0 up}}]
+    {xc1 13 SUM out1 up 0.0 up} {xc2a 13 N2A out2a up 0.0 up} {xc2b 13 N2B OUT up 0.0 up}}]
 
 # bias and baseline follower; XB1 and XB2 sit in a well of their own on bt
 lappend rows [list mos bias_p {} {
@@ -378,9 +378,9 @@ set holder {
     {mos holder_p {ring holder} {
         {p xpn 2 4 1 pn pn VDDA} {p xpr 1.4 4 1 nr pn VDDA}
         {p xpd 0.42 0.5 1 pd pd VDDA} {p xps 5 1 4 ps ps VDDA}
-        {p xpt1 0.42 20 1 pt ps VDDA} {p xpt2 0.42 20 1 dn ps pt}}}
+        {p xpt1 0.42 10 1 pt1 ps VDDA} {p xpt2 0.42 10 1 pt ps pt1} {p xpt3 0.42 10 1 pt3 ps pt} {p xpt4 0.42 10 1 dn ps pt3}}}
     {mos holder_n {ring holder} {
-        {n xnn 0.5 5 1 pn vbn VSSA} {n xnr 1.4 4 1 nr nr VSSA} {n xns 0.42 20 1 ps nr VSSA}
+        {n xnn 0.5 5 1 pn vbn VSSA} {n xnr 1.4 4 1 nr nr VSSA} {n xns1 0.42 5 1 ps nr ns1} {n xns2 0.42 5 1 ns1 nr ns2} {n xns3 0.42 5 1 ns2 nr ns3} {n xns4 0.42 5 1 ns3 nr VSSA}
         {n xkp 1 20 1 pd dn VSSA} {n xdn1 1 20 1 dn dn VSSA}}}
     {mos hold_drive {ring holder left 30.0} {
         {n xdn2 1 20 1 hold dn VSSA} {n xss 0.42 0.15 1 hold busy sc} {p xpm 0.42 12 1 hold pd VDDA}}}
@@ -388,18 +388,18 @@ set holder {
         {xch 70.6 hold VDDA {up down} 0.0}}}
     {mos hold_gates {ring holder left 2.0} {
         {p xct 0.42 4 1 ct pn VDDA}
-        {p xmh1 0.42 20 1 mh hold VDDA} {p xmh2 0.42 20 1 SUM hold mh}
+        {p xmh1 0.42 10 1 mh1 hold VDDA} {p xmh2 0.42 10 1 mh hold mh1} {gap 2.5} {p xmh3 0.42 10 1 mh3 hold mh} {p xmh4 0.42 10 1 SUM hold mh3}
         {p xca 2 2 1 VSSA hold ct} {p xcb 2 2 1 cm hr ct}
-        {p xhr1 0.42 20 1 hr1 hr VDDA} {p xhr2 0.42 20 1 hr hr hr1}}}
+        {p xhr1 0.42 10 1 hr1 hr VDDA} {p xhr2 0.42 10 1 hr2 hr hr1} {p xhr3 0.42 10 1 hr3 hr hr2} {p xhr4 0.42 10 1 hr hr hr3}}}
     {mos floor {ring holder} {
-        {n xmk 0.42 20 1 SUM nr VSSA} {n xhn 2.1 4 1 hr nr VSSA} {n xcm1 0.42 4 1 cm cm VSSA} {n xcm2 0.42 4 1 sa cm VSSA}}}
+        {n xmk1 0.42 5 1 SUM nr mk1} {n xmk2 0.42 5 1 mk1 nr mk2} {n xmk3 0.42 5 1 mk2 nr mk3} {n xmk4 0.42 5 1 mk3 nr VSSA} {n xhn 2.1 4 1 hr nr VSSA} {n xcm1 0.42 4 1 cm cm VSSA} {n xcm2 0.42 4 1 sa cm VSSA}}}
     {mos timeout {ring holder} {
         {n xsr 0.42 0.15 1 sc ready sa}
         {n xdc 1 0.5 1 quiet dq VSSA} {n xtr 0.42 0.15 1 late quiet VSSA}
         {n xin1 0.42 1 1 lateb late VSSA} {n xin2 0.42 0.15 1 ready lateb VSSA} {n xin3 0.42 0.15 1 busy quiet VSSA}
         {pl xdl 0.5 2 1 quiet IB_SHP VDDA}
         {p xip1 0.42 1 1 lateb late VDDA} {p xip2 0.84 0.15 1 ready lateb VDDA} {p xip3 0.84 0.15 1 busy quiet VDDA}
-        {p xtc 0.42 20 1 late pn VDDA}}}
+        {p xtc1 0.42 10 1 tc pn VDDA} {p xtc2 0.42 10 1 late pn tc}}}
     {cap timeout_cap {ring holder} {
         {xcto 26 late VSSA}}}
 }
