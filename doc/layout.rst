@@ -147,15 +147,17 @@ reaches at its top end after passing the loads' gate line. Its six fingers have 
 source and drain column strapped to VDDP on metal2.
 
 The locked row preamp_enc runs on the extracted netlist (capacitance only) through
-signoff/ophwin_preamp.toml, and the whole configuration passes:
+signoff/ophwin_preamp.toml, with the shaper's schematic as its load. The whole
+configuration passes (``signoff run signoff/ophwin_preamp.toml``, with the holder's
+devices in L = 10 and L = 5 units):
 
 =========  =============
 Corner     ENC (e)
 =========  =============
-tt         170.5
-ss_hot     173.0
-ss_cold    158.4
-ff_cold    172.9
+tt         170.3
+ss_hot     169.9
+ss_cold    155.0
+ff_cold    176.5
 =========  =============
 
 The limit is 220 e. The preamplifier's own devices give 126 to 143 e of it over the
@@ -167,7 +169,7 @@ Shaper
 .. image:: ophwin_shaper_layout.png
    :width: 150
 
-The cell is 117.7 um by 585.1 um (68,852 um2) inside a p-tap guard ring on VSSA. The
+The cell is about 125 um by 591 um inside a p-tap guard ring on VSSA. The
 script is layout/ophwin_shaper.tcl. Devices sit in 25 rows, each with its tap rail
 underneath (a p-tap on VSSA under nMOS, an n-tap on VDDA under pMOS inside the row's
 n-well). Sources on a supply drop to the rail on metal1. Every other pin leaves on a
@@ -204,7 +206,7 @@ Holder
 
 The holder has a region of its own at the end of the script. Its rows are listed as
 plain device lists, so that a resized device is one edited line. The hold node is the top
-plate of XCH. XDN2, XSS and XPM drive it from the row above XCH, and XMH1, XMH2 and the
+plate of XCH. XDN2, XSS and XPM drive it from the row above XCH, and the four XMH units and the
 floor device XCA take it from the row below. The plate leaves XCH both upwards and
 downwards, so hold is two metal3 tracks (28 um above XCH, 34 um below) joined through
 the plate, with no spine. The detector outputs and the time-out logic (quiet, busy, late,
@@ -212,7 +214,7 @@ lateb, ready) sit three rows below XCH, and only busy comes up, on a spine at th
 edge, to the gate of XSS.
 In the extracted netlist hold couples 0.05 fF to busy (the gate contact of XSS beside its
 own drain) and nothing to quiet, late, lateb or ready. Its largest signal couplings are
-1.5 fF to hr, 1.4 fF to sc and 0.6 fF to ct.
+1.9 fF to hr, 1.3 fF to sc and 0.6 fF to ct.
 
 XCA is a pMOS with its drain on VSSA. That drain leaves on a stub like any other pin and
 runs on its own metal3 track to the left side of the holder ring.
@@ -225,8 +227,8 @@ Matching
 - Holder: XF1 and XF2 as two units each (W = 4, L = 8), ABBA, and XFD and XFM the same in
   the row below. The seven detector units run XD1A XD2A XD1B XD2B XD1C XD2C XD1D in one
   row, with XDM1 and XDM2 side by side under them. The floor pair XCA and XCB sits side by
-  side in the hold-gate row, next to the replica XHR1 and XHR2 and in line with XMH1 and
-  XMH2.
+  side in the hold-gate row, next to the four replica units XHR1 to XHR4 and in line with
+  the four XMH units.
 - Resistors: each array has a dummy at both ends with both pads on VSSA. The arrays are
   R1 (l = 100, 10 units), XR2AI (l = 97, 2), XR2AF (l = 100, 8), XRDT with XR2BI
   (l = 93, RDT RDT 2BI 2BI RDT RDT), XRDB with XR2BF (l = 95, 8 RDB, 8 2BF, 8 RDB) and the
@@ -249,30 +251,28 @@ Rings and sensitive nets
 Checks
 ~~~~~~
 
-``signoff run signoff/ophwin_shaper.toml`` passes DRC with both decks (0 markers), LVS and
-PEX. Total extracted wiring capacitance is 2,791 fF (figure ophwin_shaper.wiring_fF), of
-which 442 fF is the metal4 over metal3 capacitance of XCH. Magic extracts that capacitance
-in parallel with every MIM device. On XC1, XC2A and XC2B it is 18.5 fF, 18.5 fF and
-18.4 fF, about 5% of their 400 fF, and it lowers the shaper gain by about 6%. Apart from
-that, SUM couples 0.27 fF to VDDA, 0.20 fF to ct, 0.16 fF to IB_SHP, 0.12 fF to OUT and
-0.11 fF to hr, and its other 59 fF go to VSSA.
+``signoff run signoff/ophwin_shaper.toml`` passes DRC with both decks (0 markers), LVS,
+PEX and its ripple row, and ends in SIGNOFF PASS. The cell measures 74,087 um2 (figure
+ophwin_shaper.area_um2). Total extracted wiring capacitance is 2,799 fF (figure
+ophwin_shaper.wiring_fF), of which 443 fF is the metal4 over metal3 capacitance of XCH.
+Magic extracts that capacitance in parallel with every MIM device: on XC1, XC2A and XC2B
+it is 16.7 fF each. The three stage capacitors are drawn 13 um a side, trimmed on this
+extraction for the shaper's gain and peaking (design notes, "Extracted shaper slower
+than its schematic"). Apart from that, SUM couples 0.24 fF to VDDA, 0.22 fF to mk2,
+0.20 fF to ct and 0.15 fF to IB_SHP, and its other 60 fF go to VSSA. The hold node's
+largest signal couplings are 1.9 fF to hr, 1.3 fF to sc and 0.6 fF to ct.
 
-The shaper_ripple row on the extracted netlist (capacitance only):
+The shaper_ripple row on the extracted netlist (capacitance only), from that run:
 
-=========  ===================  ===================  ===============================
-Corner     Shift extracted (e)  Shift schematic (e)  Gain extracted (uV/e)
-=========  ===================  ===================  ===============================
-tt         145.5                126.9                37.98 (schematic 40.15)
-ff_cold    167.8                142.4                43.06 (schematic 45.89)
-ss_hot     no value             no value
-ss_cold    no value             no value
-=========  ===================  ===================  ===============================
+=========  ===================  =====================  ======================
+Corner     Shift (e)            Gain (uV/e)            Output at rest (V)
+=========  ===================  =====================  ======================
+tt         137.7                41.8                   0.3001
+ss_hot     120.6                36.9                   0.3002
+ss_cold    126.4                36.6                   0.3005
+ff_cold    157.3                47.7                   0.2997
+=========  ===================  =====================  ======================
 
-On the extracted netlist at tt the output rests at 0.568 V instead of about 0.30 V (VBL)
-and moves by less than 1 mV over the 40 us run, so the tt shift is measured about that
-level. The operating point of that run came from ngspice's transient fallback, and why
-the holder starts there has not been traced yet. At
-ss_hot and ss_cold neither netlist reaches an operating point ("Transient op failed,
-timestep too small"). In an earlier operating-point run ngspice stopped on its BSIM4
-parameter check there, because Pclm of bin 41 is negative at ss for the W = 0.42 um,
-L = 20 um devices (first XHR1 or XHR2, then XNS).
+The limit is 200 e. The bench feeds the summing node from ideal sources in place of the
+preamplifier, so its gain differs a little from the channel's.
+
