@@ -232,8 +232,12 @@ XCA VSSA hold ct VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.
 XCB cm hr ct VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XCA
 XCM1 cm cm VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode of the pull-down mirror
 XCM2 sa cm VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1:1 copy
-XSS hold busy sc VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on while tripped
-XSR sc ready sa VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ and past the time-out
+* The switch that opens at every pulse (busy) sits on the mirror's side, so that its
+* node sc, with the wiring to the time-out row, shares charge with sa and never with
+* the hold node. With busy on the hold side the 25 fF of sc took charge out of the hold
+* node at each pulse: -70 e of baseline 24 us after one pulse at tt, extracted.
+XSR hold ready sc VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ past the time-out
+XSS sc busy sa VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ and while tripped
 XHR1 hr1 hr VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ replica of the XMH stack, its gates on hr
 XHR2 hr2 hr hr1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XHR3 hr3 hr hr2 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

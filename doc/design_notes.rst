@@ -580,6 +580,19 @@ Operating points lost on a model bin at ss
    states and lost operating points recorded above for the stability bench and the
    channel at ss.
 
+Time-out switch that took charge from the hold node
+   With the channel on the extracted shaper the count bench at tt read -70 e of
+   baseline before pulse 1, 24 us after the calibration pulse, and -117 e before pulse
+   20, against -2 and -69 e on the shaper's schematic. The strong pull-down ran from the
+   hold node through XSS (gate busy, on at every pulse) and XSR (gate ready, on past the
+   time-out). Their middle node sc carries 25 fF of wiring down to the time-out row, and
+   each time busy closed XSS it shared that charge with the hold node. The two switches
+   now sit the other way round: XSR, which closes only at a time-out, on the hold side,
+   and XSS on the mirror's side. On the extracted netlist (``signoff sim`` of the count
+   bench at tt, with the gates swapped in the reduced extraction) the baselines before
+   pulses 1, 5, 10 and 20 became -3, -13, -40 and -77 e. The layout swaps the two
+   devices' gates in their rows.
+
 Start-up bench at 0.2 V on the extracted shaper
    With the shaper drawn, the start-up bench found no operating point at ss_hot with its
    rails at 0.2 V: dynamic gmin, true gmin and source stepping all failed and the

@@ -210,10 +210,10 @@ plate of XCH. XDN2, XSS and XPM drive it from the row above XCH, and the four XM
 floor device XCA take it from the row below. The plate leaves XCH both upwards and
 downwards, so hold is two metal3 tracks (28 um above XCH, 34 um below) joined through
 the plate, with no spine. The detector outputs and the time-out logic (quiet, busy, late,
-lateb, ready) sit three rows below XCH, and only busy comes up, on a spine at the left
-edge, to the gate of XSS.
-In the extracted netlist hold couples 0.05 fF to busy (the gate contact of XSS beside its
-own drain) and nothing to quiet, late, lateb or ready. Its largest signal couplings are
+lateb, ready) sit three rows below XCH, and only ready comes up, on a spine at the left
+edge, to the gate of XSR.
+In the extracted netlist hold couples 0.05 fF to ready (the gate contact of XSR beside its
+own drain) and nothing to quiet, late, lateb or busy. Its largest signal couplings are
 1.9 fF to hr, 1.3 fF to sc and 0.6 fF to ct.
 
 XCA is a pMOS with its drain on VSSA. That drain leaves on a stub like any other pin and

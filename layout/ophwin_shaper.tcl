@@ -383,7 +383,7 @@ set holder {
         {n xnn 0.5 5 1 pn vbn VSSA} {n xnr 1.4 4 1 nr nr VSSA} {n xns1 0.42 5 1 ps nr ns1} {n xns2 0.42 5 1 ns1 nr ns2} {n xns3 0.42 5 1 ns2 nr ns3} {n xns4 0.42 5 1 ns3 nr VSSA}
         {n xkp 1 20 1 pd dn VSSA} {n xdn1 1 20 1 dn dn VSSA}}}
     {mos hold_drive {ring holder left 30.0} {
-        {n xdn2 1 20 1 hold dn VSSA} {n xss 0.42 0.15 1 hold busy sc} {p xpm 0.42 12 1 hold pd VDDA}}}
+        {n xdn2 1 20 1 hold dn VSSA} {n xsr 0.42 0.15 1 hold ready sc} {p xpm 0.42 12 1 hold pd VDDA}}}
     {cap hold_cap {ring holder rail VDDA} {
         {xch 70.6 hold VDDA {up down} 0.0}}}
     {mos hold_gates {ring holder left 2.0} {
@@ -394,7 +394,7 @@ set holder {
     {mos floor {ring holder} {
         {n xmk1 0.42 5 1 SUM nr mk1} {n xmk2 0.42 5 1 mk1 nr mk2} {n xmk3 0.42 5 1 mk2 nr mk3} {n xmk4 0.42 5 1 mk3 nr VSSA} {n xhn 2.1 4 1 hr nr VSSA} {n xcm1 0.42 4 1 cm cm VSSA} {n xcm2 0.42 4 1 sa cm VSSA}}}
     {mos timeout {ring holder} {
-        {n xsr 0.42 0.15 1 sc ready sa}
+        {n xss 0.42 0.15 1 sc busy sa}
         {n xdc 1 0.5 1 quiet dq VSSA} {n xtr 0.42 0.15 1 late quiet VSSA}
         {n xin1 0.42 1 1 lateb late VSSA} {n xin2 0.42 0.15 1 ready lateb VSSA} {n xin3 0.42 0.15 1 busy quiet VSSA}
         {pl xdl 0.5 2 1 quiet IB_SHP VDDA}
