@@ -5,10 +5,12 @@ The four corners of the sign-off hold the process, the rails, the temperature an
 passives together. The crossings below pull them apart, as the specification's ranges
 allow, and each block's shortest bench runs there once, outside CI. ``make crossings``
 runs them from ``benches/crossings.toml``, one run folder and one thread a run. All
-figures are from schematics, from the run of that target at revision 47b7cdc, at the
-bench named in each column. That run came before the holder's 1:192 restore pair and
-before the channel ran on the extracted preamplifier and injector; the target has not
-been run again since.
+figures are from the run of those benches on the design at revision e01460d, with the
+preamplifier, the shaper and the injector as their reduced extractions and the bias
+block and the discriminators as schematics, at the bench named in each table. The
+ff_highpass_cold and ss_lowpass_hot runs came from ``make crossings``; the other four
+crossings were run with the same command line, three at a time, once more cores were
+free.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -51,103 +53,115 @@ Results
      - Injector INL (e)
    * - ff_highpass_cold
      - 13.0
-     - 176.9
-     - 1.63
-     - 34.6
+     - 178.6
+     - 1.76
+     - 36.0
      - 1.13
-     - 868
-     - 0.17
+     - 920
+     - 0.15
    * - ss_lowpass_hot
-     - 12.3
-     - 179.6
-     - 2.18
-     - 43.8
-     - 0.69
-     - 641
-     - 1.22
+     - 12.2
+     - 177.8
+     - 2.06
+     - 45.3
+     - 0.70
+     - 700
+     - 1.31
    * - ff_hot_low
      - 11.4
-     - 184.7
-     - 2.15
-     - 41.1
+     - 187.1
+     - 2.28
+     - 42.9
      - 0.73
-     - 607
-     - 5.08
+     - 660
+     - 5.49
    * - ss_cold_nominal
-     - 24.3
-     - fails
-     - fails
-     - fails
-     - fails
-     - fails
-     - fails
+     - 24.2
+     - 165.3
+     - 1.70
+     - 40.0
+     - 0.88
+     - 810
+     - 0.07
    * - vddp_high_vdda_low
-     - 10.4
-     - 184.8
-     - 2.19
-     - 40.9
-     - 0.73
-     - 615
-     - 5.06
+     - 10.3
+     - 186.4
+     - 2.33
+     - 42.7
+     - 0.74
+     - 669
+     - 5.46
    * - vddp_low_vdda_high
-     - 24.5
-     - 173.6
-     - 1.60
-     - 34.6
-     - 1.07
-     - 909
-     - 0.09
+     - 24.4
+     - 170.8
+     - 1.48
+     - 35.7
+     - 1.09
+     - 966
+     - 0.07
 
 The limits are those of the specification's rows: ENC 220 e, injector INL 120 e, bias
 start-up 50 us. The first channel gave 226.0 e at ff_hot_low and 229.4 e at
-vddp_high_vdda_low, both over the limit, so the ENC at ff_hot_low is kept as a row in
-``signoff/ophwin_crossings.toml``.
+vddp_high_vdda_low on schematics, both over the limit, so the ENC at ff_hot_low is kept
+as a row in ``signoff/ophwin_crossings.toml``. It is now 187.1 e there. The highest
+figure is at ff_hot_low, where Isat is highest (2.28 nA) and the reset's shot noise with
+it. At ss_cold_nominal the benches, which stopped on a too-small time step in the run
+before, now complete: that case lost its operating point on the model bins whose Pclm is
+negative at ss (design notes, "Operating points lost on a model bin at ss"). Its ENC is
+kept as a row in ``signoff/ophwin_crossings.toml`` as well. Isat is
+lowest at vddp_low_vdda_high (1.48 nA), above the 1.29 nA that 1 nA of leakage and the
+signal need.
 
-At ss_cold_nominal the noise and injector benches stop on a too-small time step. The
-operating point of the channel lands with the holder's hold node at 0 V and the shaper
-output railed at 1.68 V, a second stable state of the holder loop that the solver finds
-at that crossing alone. The bias starts there. This case is open and listed in
-``signoff/pending``.
-
-.. list-table:: Shaper and discriminators (linearity and count benches)
+.. list-table:: Shaper, discriminators and loops (linearity, count and stability benches)
    :header-rows: 1
 
    * - Crossing
      - Linearity (%)
      - Low and high counts
      - Baseline before pulse 20 (e)
+     - Preamplifier margin (deg)
+     - Shaper margin (deg)
    * - ff_highpass_cold
-     - 0.064
+     - 0.127
      - 20 and 10
-     - +36
+     - -43
+     - 109.5
+     - 85.3
    * - ss_lowpass_hot
-     - 0.051
+     - 0.135
      - 20 and 10
-     - -30
+     - -27
+     - 108.0
+     - 83.0
    * - ff_hot_low
-     - 0.147
+     - 0.218
      - 20 and 10
-     - +34
+     - -13
+     - 111.5
+     - 80.3
    * - ss_cold_nominal
-     - not run
-     - not run
-     - not run
+     - 0.142
+     - 20 and 10
+     - -53
+     - 107.6
+     - 78.2
    * - vddp_high_vdda_low
-     - 0.272
+     - 0.387
      - 20 and 10
-     - +41
+     - +3
+     - 111.4
+     - 80.1
    * - vddp_low_vdda_high
-     - 0.064
+     - 0.129
      - 20 and 10
-     - -12
+     - -9
+     - 104.5
+     - 77.4
 
-The linearity limit is 2% and the counts must be exactly 20 and 10. The highest
-non-linearity is at VDDP = 1.89 V with VDDA = 1.71 V, ff and 70 C, where the summing
-node sits highest under the lowest shaper rail, and it stays far inside the limit. The
-count at ff_highpass_cold ran with a d_osc counter clock, and the others with the pulse
-source of the benches as they stand. At ss_lowpass_hot the d_osc clock had stopped the
-run on a time reversal in the co-simulation (design notes, "Count bench stopped on a
-time reversal"), and with the pulse source the run completes. The stability bench was
-not run at the crossings in this revision, because it costs up to ten CPU-minutes a
-crossing, and ss_cold_nominal waits for its operating point. Both are listed in
-``signoff/pending``.
+
+The linearity limit is 2%, the counts must be exactly 20 and 10, and every loop needs
+60 deg of margin. The count bench also counts the discriminator edges from the waveform,
+and at every crossing they agree with the counters. The highest non-linearity is at
+VDDP = 1.89 V with VDDA = 1.71 V, ff and 70 C, where the summing node sits highest under
+the lowest shaper rail, and it stays far inside the limit. The lowest margin is the
+holder loop's at rest at vddp_low_vdda_high, 77.4 deg.
