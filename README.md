@@ -36,80 +36,83 @@ flow, two of the four planted faults and the datasheet are not built yet.
 ## Results
 
 Every figure below comes from one clean-clone CI run (`bash .ci/run` on commit
-f8177c6, `signoff run` on every configuration). In the channel's rows the preamplifier
-and the injector are their reduced extractions and the bias block, the shaper and the
-discriminators are schematics ("mixed" below). The block rows run on the block's own
-extraction. No figure comes from a model. The worst value is taken over the corners tt,
-ss_hot, ss_cold and ff_cold unless the row names fewer.
+536b4e8, `signoff run` on every configuration). In the channel's rows the preamplifier,
+the shaper and the injector are their reduced extractions (wiring capacitance, fingers
+and resistor segments merged) and the bias block and the discriminators are schematics
+("extracted" below; signoff's own table calls these rows "on the schematic", because two
+of the five cells are). The block rows run on the block's own extraction. No figure
+comes from a model. The worst value is taken over the corners tt, ss_hot, ss_cold and
+ff_cold unless the row names fewer.
 
 | Row | Limit | Worst | Where | View | Bench | Status |
 |---|---|---|---|---|---|---|
-| ENC, 3 pF and 1 nA | 220 e | 190.0 e | ss_hot | mixed | noise | met |
-| ENC at typical (stretch) | 180 e | 180.05 e | tt | mixed | noise | missed by 0.05 e |
-| Shaper linearity, 1,000 to 12,000 e | 2% | 0.063% | ff_cold | mixed | linearity | met |
-| Low counts, 20 pulses of 8,450 and 9,540 e at 200 kHz | 20 | 20 | every corner | mixed | count | met |
-| High counts, same pulses | 10 | 10 | every corner | mixed | count | met |
-| Low and high counts with 100 pA of leakage (own rows) | 20, 10 | 20, 10 | tt | mixed | count_leakage_100p | met |
-| Low and high counts with 500 pA of leakage (own rows) | 20, 10 | 20, 10 | tt | mixed | count_leakage_500p | met |
-| Low threshold dispersion | 100 e rms | 81.7 e | tt, 30 samples | mixed | dispersion | met |
-| High threshold dispersion | 100 e rms | 72.1 e | tt, 30 samples | mixed | dispersion | met |
-| Ripple, output movement | 200 e | 148.0 e | ff_cold | mixed | ripple | met |
-| Ripple, counts at 1,500 e | 0 | 0 | every corner | mixed | ripple | met |
-| Injector, deviation from best line | 120 e | 2.4 e | ss_hot | mixed | injector | met |
-| Analog power | 1.3 mW | 1.06 mW | tt | mixed | power | met |
-| Preamplifier phase margin | 60 deg | 108.4 deg | ff_cold | mixed | stability | met at tt, ss_hot, ff_cold; no operating point at ss_cold (pending) |
-| Shaper and holder phase margin | 60 deg | 67.2 deg | ff_cold | mixed | stability | met at tt, ss_hot, ff_cold; no operating point at ss_cold (pending) |
-| Bias start-up to 2% | 50 us | 24.5 us | ss_cold | mixed | startup | met |
+| ENC, 3 pF and 1 nA | 220 e | 185.9 e | ss_hot | extracted | noise | met |
+| ENC at typical (stretch) | 180 e | 175.6 e | tt | extracted | noise | met |
+| Shaper linearity, 1,000 to 12,000 e | 2% | 0.153% | ff_cold | extracted | linearity | met |
+| Low counts, 20 pulses of 8,450 and 9,540 e at 200 kHz | 20 | 20 | every corner | extracted | count | met |
+| High counts, same pulses | 10 | 10 | every corner | extracted | count | met |
+| Low and high counts with 100 pA of leakage (own rows) | 20, 10 | 20, 10 | tt | extracted | count_leakage_100p | met |
+| Low and high counts with 500 pA of leakage (own rows) | 20, 10 | 20, 10 | tt | extracted | count_leakage_500p | met |
+| Low threshold dispersion | 100 e rms | 68.8 e | tt, 30 samples | extracted | dispersion | met |
+| High threshold dispersion | 100 e rms | 55.1 e | tt, 30 samples | extracted | dispersion | met |
+| Ripple, output movement | 200 e | 167.8 e | ff_cold | extracted | ripple | met |
+| Ripple, counts at 1,500 e | 0 | 0 | every corner | extracted | ripple | met |
+| Injector, deviation from best line | 120 e | 2.4 e | ss_hot | extracted | injector | met |
+| Analog power | 1.3 mW | 1.04 mW | tt | extracted | power | met |
+| Preamplifier phase margin | 60 deg | 103.6 deg | ss_cold | extracted | stability | met |
+| Shaper and holder phase margin | 60 deg | 78.0 deg | ss_cold | extracted | stability | met |
+| Bias start-up to 2% | 50 us | 24.4 us | ss_cold | extracted | startup | met |
 | Counter bench failures, unknowns after reset | 0 | 0 | Icarus | RTL | logic | met |
-| Holder overshoot after -3,000 e (own row) | 10% | 7.07% | ss_cold | mixed | overshoot | met |
-| Second of two code-15 strobes 1.7 ms apart (own row) | 0.99 to 1.01 | 0.9985 | ss_hot | mixed | injector | met |
-| Reset Isat, every mismatch sample (own row) | 1.29 nA | 1.316 nA | ss_cold, 30 samples | mixed | reset | met |
-| Power-up: baseline within 100 e of VBL (own row) | 1,000 us | 727 us | ss_cold | mixed | powerup | met |
-| Power-up: one count on each discriminator (own rows) | 1, 1 | 1, 1 | tt, ss_cold | mixed | powerup | met |
-| ENC at ff, 70 C, 1.71 V (own row, `ophwin_crossings.toml`) | 220 e | 190.8 e | ff_hot_low | mixed | noise | met |
-| Preamplifier ENC alone (`ophwin_preamp.toml`) | 220 e | 177.0 e | ff_cold | extracted | noise (preamp_enc.sp) | met |
-| Shaper ripple shift alone (`ophwin_shaper.toml`) | 200 e | 157.0 e | ff_cold | extracted | ripple (shaper_ripple.sp) | met |
+| Holder overshoot after -3,000 e (own row) | 10% | 5.65% | ss_cold | extracted | overshoot | met |
+| Second of two code-15 strobes 1.7 ms apart (own row) | 0.99 to 1.01 | 0.9986 | ss_hot | extracted | injector | met |
+| Reset Isat, every mismatch sample (own row) | 1.29 nA | 1.316 nA | ss_cold, 30 samples | extracted | reset | met |
+| Power-up: baseline within 100 e of VBL (own row) | 1,000 us | 861 us | ss_cold | extracted | powerup | met |
+| Power-up: one count on each discriminator (own rows) | 1, 1 | 1, 1 | tt, ss_cold | extracted | powerup | met |
+| ENC at ff, 70 C, 1.71 V (own row, `ophwin_crossings.toml`) | 220 e | 187.1 e | ff_hot_low | extracted | noise | met |
+| ENC at ss, 0 C, 1.71 V, nominal passives (own row, `ophwin_crossings.toml`) | 220 e | 165.3 e | ss_cold_nominal | extracted | noise | met |
+| Preamplifier ENC alone (`ophwin_preamp.toml`) | 220 e | 176.5 e | ff_cold | extracted | noise (preamp_enc.sp) | met |
+| Shaper ripple shift alone (`ophwin_shaper.toml`) | 200 e | 162 e | ff_cold | extracted | ripple (shaper_ripple.sp) | met |
 | Injector INL alone (`ophwin_injector.toml`) | 120 e | 2.4 e | ss_hot | extracted | injector (injector_inl.sp) | met |
 | Model agreement, model rate, flow slack and routing | | | | | | not built |
 
 The three drawn blocks are DRC-clean (Magic's full deck in their scripts and signoff's
-DRC) and LVS-matched in their own configurations, which end in SIGNOFF PASS. The
-channel ends in SIGNOFF OPEN: the stability rows at ss_cold and the unbuilt model and
+DRC) and LVS-matched in their own configurations, which end in SIGNOFF PASS, as does
+the crossings configuration. The channel ends in SIGNOFF OPEN: the unbuilt model and
 flow rows are on the pending list.
 
-Other figures that the same run prints:
+Other figures that the same run prints (channel, extracted as above, unless named):
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Gain at the peak (uV/e) | 38.7 | 34.3 | 34.4 | 43.7 |
-| Peaking time (us) | 0.89 | 1.13 | 1.08 | 0.70 |
-| ENC, preamplifier (extracted, as a whole) (e) | 140.1 | 143.3 | 126.7 | 139.3 |
-| ENC, strip leakage (e) | 80.6 | 90.6 | 91.6 | 70.3 |
-| ENC, shaper stage 1 (e) | 41.7 | 47.5 | 41.7 | 38.2 |
-| ENC, bias (e) | 44.1 | 43.4 | 45.9 | 39.6 |
-| ENC, the rest (e) | 51.2 | 56.8 | 52.5 | 47.0 |
-| Preamplifier ENC alone, extracted (e) | 170.9 | 170.6 | 155.6 | 177.0 |
-| Baseline before pulse 1 / 5 / 10 / 20 of the count bench (e) | -2 / -38 / -51 / -69 | -4 / +95 / +61 / +42 | 0 / +62 / +17 / -34 | -3 / -35 / -42 / -54 |
-| Ripple, output movement (e) | 129 | 112 | 116 | 148 |
-| Shaper's own ripple shift, extracted (e) | 137 | 125 | 148 | 157 |
-| Preamplifier crossover / closed-loop bandwidth (MHz) | 3.99 / 2.45 | 4.22 / 2.52 | not measured | 3.65 / 2.45 |
-| Stage 1 / 2a / 2b margin (deg) | 98.7 / 75.8 / 84.9 | 98.2 / 83.0 / 89.1 | not measured | 95.8 / 67.2 / 79.0 |
-| Holder margin at rest / 10 / 20 mV below VBL (deg) | 85.6 / 87.3 / 87.7 | 86.9 / 87.5 / 87.9 | not measured | 86.4 / 87.9 / 88.3 |
-| Preamplifier rise, 10 to 90% (ns), overshoot | 155, 0 | 165, 0 | not measured | 159, 0 |
-| Shaper undershoot after 9,000 e (%), zero crossings | 0.31, 0 | 0.22, 0 | not measured | 0.30, 0 |
-| Holder overshoot after -3,000 e (%) | 2.9 | 2.9 | 7.1 | 1.9 |
+| Gain at the peak (uV/e) | 40.3 | 35.9 | 35.6 | 45.5 |
+| Peaking time (us) | 0.89 | 1.12 | 1.10 | 0.70 |
+| ENC, preamplifier (extracted, as a whole) (e) | 138.1 | 141.5 | 124.1 | 137.5 |
+| ENC, strip leakage (e) | 77.0 | 86.8 | 87.0 | 67.2 |
+| ENC, shaper (extracted, as a whole) (e) | 64.0 | 72.8 | 65.7 | 58.0 |
+| ENC, bias (e) | 41.6 | 41.0 | 43.2 | 37.3 |
+| ENC, the rest (e) | 2.4 | 2.7 | 2.1 | 2.4 |
+| Reset Isat (nA) | 1.84 | 1.52 | 1.48 | 2.34 |
+| Preamplifier ENC alone, its own bench (e) | 170.3 | 169.9 | 155.0 | 176.5 |
+| Baseline before pulse 1 / 5 / 10 / 20 of the count bench (e) | -1 / -30 / -44 / -68 | -3 / +63 / +39 / +24 | -2 / +52 / +23 / -6 | -2 / -32 / -40 / -53 |
+| Ripple, output movement (e) | 144 | 122 | 125 | 168 |
+| Shaper's own ripple shift, its own bench (e) | 144 | 125 | 128 | 162 |
+| Preamplifier crossover / closed-loop bandwidth (MHz) | 4.76 / 2.68 | 4.96 / 2.99 | 6.63 / 3.35 | 4.29 / 2.48 |
+| Stage 1 / 2a / 2b margin (deg) | 88.8 / 84.5 / 89.2 | 88.3 / 90.6 / 92.7 | 86.8 / 89.2 / 96.1 | 88.3 / 78.5 / 83.5 |
+| Holder margin at rest / 10 / 20 mV below VBL (deg) | 85.4 / 87.5 / 88.0 | 86.9 / 87.7 / 88.0 | 78.0 / 83.9 / 85.3 | 86.6 / 88.2 / 88.6 |
+| Preamplifier rise, 10 to 90% (ns), overshoot | 168, 0 | 178, 0 | 183, 0 | 170, 0 |
+| Shaper undershoot after 9,000 e (%), zero crossings | 0.24, 0 | 0.18, 0 | 0.16, 0 | 0.22, 0 |
+| Holder overshoot after -3,000 e (%) | 2.3 | 2.4 | 5.6 | 1.5 |
 | Injector charge per step (e) | 802 | 991 | 962 | 648 |
 | Injector step, 0 to 70 C (ppm/C) | 429 | 413 | 413 | 501 |
-| Charge in the 2 us after a falling strobe (e) | -36 | -32 | -33 | -40 |
-| Power-up: baseline settled (us) | 497 | | 727 | |
+| Charge in the 2 us after a falling strobe (e) | -35 | -31 | -32 | -40 |
+| Power-up: baseline settled (us) | 500 | | 861 | |
 
 The ENC groups are ngspice's per-device noise summed by block. The extracted
-preamplifier's devices carry the extractor's numbers, so it is one group (reset, input
-device, fold and its own bias filters together); the bias group is the bias block. The
-injector step follows the MIM corner and the process through the CTAT share of its
-current, so thresholds are placed from a gain measured with a known strip charge, never
-from the injector. The charge after a falling strobe is mostly the plate's return
-current over those 2 us, not switch charge.
+preamplifier's and shaper's devices carry the extractor's numbers, so each is one group;
+the bias group is the bias block. The injector step follows the MIM corner and the
+process through the CTAT share of its current, so thresholds are placed from a gain
+measured with a known strip charge, never from the injector. The charge after a falling
+strobe is mostly the plate's return current over those 2 us, not switch charge.
 
 The loop gains are measured at the joints that the channel top closes between cell
 ports, with a voltage and a current injected at each joint, so the same bench runs on
@@ -117,25 +120,20 @@ extracted cells. The stability bench also prints the closed-loop bandwidth that 
 from the loop gain, and the rise, overshoot and ringing of the preamplifier, stage 1 and
 shaper outputs after a 9,000 e charge.
 
-With the extracted shaper in place of its schematic (runs of single benches, `signoff
-sim`, not the CI run above) the ENC is 183.1 e at tt and 174.9 to 193.7 e over the
-corners, and stage 2a's margin falls to 59.3 deg at tt; see `extracted_rows` in
-`signoff/pending` and the design notes.
-
-That CI run took 135 CPU-minutes (user plus sys: 8,049 s and 78 s) and 25.7 minutes on
-8 cores. Runs outside CI, on schematics (`make train`, schematic shaper, extracted
-preamplifier and injector, with the holder as it stands here):
+That CI run took 156 CPU-minutes (user plus sys: 9,295 s and 76 s) and 29.9 minutes on
+8 cores. Runs outside CI, on the channel as above (`make train` on commit e01460d,
+whose circuits are those of 536b4e8):
 
 | Run | Figure | tt | ss_hot |
 |---|---|---|---|
-| `make train` | baseline before pulse 5 of a 1 ms train at 200 kHz (e) | -45.5 | not run |
-| `make train` | baseline before pulse 50 (e) | -94.7 | not run |
-| `make train` | baseline before pulse 199 (e) | -104.2 | not run |
+| `make train` | baseline before pulse 5 of a 1 ms train at 200 kHz (e) | -38 | +22 |
+| `make train` | baseline before pulse 50 (e) | -111 | -45 |
+| `make train` | baseline before pulse 199 (e) | -128 | -179 |
 
 The train's target is 100 e at every recorded pulse, which the present holder misses
-at tt by 4 e (`holder_rate` in the pending list). The crossings of the specification's
-ranges are in `doc/crossings.rst` (run before the holder's last change), and the
-leakage each corner carries comes from `make leakage`.
+at pulses 50 and 199 (`holder_rate` in the pending list). The crossings of the
+specification's ranges are in `doc/crossings.rst`, and the leakage each corner carries
+comes from `make leakage` (not rerun on the extracted channel).
 
 ## Tools and set-up
 
@@ -155,7 +153,7 @@ Targets outside CI: `make train` runs the 1 ms pulse train at tt and ss_hot,
 ranges, and `make leakage` the leakage capacity at each corner.
 
 Other targets: `make bench-NAME CORNER=ss_hot` runs one bench at one corner,
-`make blocks CORNER=ss_hot` the rows of the three blocks that will be drawn, and
+`make blocks CORNER=ss_hot` the rows of the three drawn blocks, and
 `make signoff` runs the whole sign-off. CI (`.ci/run`) runs the tests and then
 `signoff run` on every configuration in `signoff/`: the channel (`ophwin.toml`), the
 crossings kept as rows (`ophwin_crossings.toml`) and the preamplifier, shaper and
