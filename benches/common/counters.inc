@@ -11,7 +11,9 @@
 * A d_osc clock on the digital side halved the run time, but at one crossing ngspice
 * then rejected a step after Icarus had moved on and stopped on a time reversal, so the
 * clock stays an analog source whose edges are breakpoints.
-Vclk clk VSSA PULSE(0 {vdd_dig} 0 1n 1n 24n 50n)
+* Edges of 5 ns: with 1 ns edges the count bench took 553 s of CPU at tt, and with 5 ns
+* 474 s, with the same counts and baselines within 0.4 e.
+Vclk clk VSSA PULSE(0 {vdd_dig} 0 5n 5n 20n 50n)
 
 adig [DISC_H DISC_L gate rst_n clk] [dh dl dgate drst dclk] to_logic
 acount [dh dl dgate drst dclk]
