@@ -121,7 +121,11 @@ from the loop gain, and the rise, overshoot and ringing of the preamplifier, sta
 shaper outputs after a 9,000 e charge.
 
 That CI run took 156 CPU-minutes (user plus sys: 9,295 s and 76 s) and 29.9 minutes on
-8 cores. Runs outside CI, on the channel as above (`make train` on commit e01460d,
+8 cores, over the 150 CPU-minutes that CI may use. The counter clock's edges then went
+from 1 to 5 ns (commit 529e2ec), which cut the count bench at tt from 553 to 474 s of CPU
+with the same counts, but the clean-clone run on 529e2ec still took 156 CPU-minutes
+(9,300 s and 83 s, 30.0 minutes), and passed with the same verdicts (`ci_time` in the
+pending list). Runs outside CI, on the channel as above (`make train` on commit e01460d,
 whose circuits are those of 536b4e8):
 
 | Run | Figure | tt | ss_hot |
