@@ -60,7 +60,7 @@ XR1J r1i out1 VSSA sky130_fd_pr__res_high_po w=0.35 l=100
 * stage 2a: inverting about VIN_REP
 * Gain and time constant sit below 4.3 and 0.4 us because the amplifier
 * bandwidth adds about 0.1 us of delay. The three stage capacitors were trimmed
-* on the extracted shaper, whose wiring adds about 18.5 fF beside each of them
+* on the extracted shaper, whose wiring adds about 16.7 fF beside each of them
 * and slows the amplifiers' outputs, for 40 uV/e and the schematic's 0.89 us
 * of peaking at tt.
 XR2AI1 out1 r2ai VSSA sky130_fd_pr__res_high_po w=0.35 l=97 $ two units, gain 4.14 with XR2AF
@@ -232,7 +232,7 @@ XCA VSSA hold ct VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.
 XCB cm hr ct VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XCA
 XCM1 cm cm VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode of the pull-down mirror
 XCM2 sa cm VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1:1 copy
-* The switch that opens at every pulse (busy) sits on the mirror's side, so that its
+* The switch that closes at every pulse (busy) sits on the mirror's side, so that its
 * node sc, with the wiring to the time-out row, shares charge with sa and never with
 * the hold node. With busy on the hold side the 25 fF of sc took charge out of the hold
 * node at each pulse: -70 e of baseline 24 us after one pulse at tt, extracted.
