@@ -133,15 +133,17 @@ alter Ip_holder acmag = 0
 set level_10 = 0.29
 set level_20 = 0.28
 * The sweep starts from the rest level of the hold node, forced there, and runs down in
-* 0.5 mV steps, so every point continues from a converged neighbour. Sweeps from a hold
+* 2.5 mV steps, so every point continues from a converged neighbour. Sweeps from a hold
 * level that turns the holder's device off stopped at 0.63 and 0.705 V at ss_hot, and
 * at ss_cold a sweep 40 mV long stopped at 0.461 V, well past the two levels it needs.
+* Each point costs a gmin stepping (about 2 s). At tt the 0.5 mV steps put the levels
+* at 0.599186 and 0.596063 V and the 2.5 mV steps within 3 uV of both.
 op
 let rest_hold = v(xshp.hold)
 let sweep_end = rest_hold - 25e-3
 alter V_hold dc = $&rest_hold
 alter R_hold = 1
-dc V_hold $&rest_hold $&sweep_end -0.5m
+dc V_hold $&rest_hold $&sweep_end -2.5m
 meas dc coarse_10 when v(SHAPER_OUT)=$level_10 cross=1
 meas dc coarse_20 when v(SHAPER_OUT)=$level_20 cross=1
 set coarse_10 = $&coarse_10

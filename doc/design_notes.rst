@@ -309,7 +309,13 @@ Holder sweeps at ss_hot
    from an operating point with the hold node free, and runs 25 mV down in 0.5 mV steps,
    so each point starts from a converged neighbour. A 40 mV sweep still stopped at
    0.461 V at ss_cold, past both levels it needs. With 25 mV the bench passes at every
-   corner in the CI run.
+   corner in the CI run. Every point of that sweep needs its own gmin stepping, about
+   2.3 s of CPU, so its 51 points took 119 s of the bench's 161 s at tt. The sweep now
+   takes 2.5 mV steps (11 points). At tt the 0.5 mV sweep gave hold levels of 0.599186
+   and 0.596063 V for 10 and 20 mV below VBL, and the 2.5 mV sweep gives them within
+   3 uV. The bench then takes 75 to 81 s at each of the four corners (``signoff sim``,
+   one corner a run), and every stage and holder margin agrees within 0.1 deg with the
+   clean-clone CI run on 536b4e8.
 
 Preamplifier loop opened at the gate
    The first stability bench broke the preamplifier loop between IN and the input gate
@@ -618,3 +624,18 @@ Holder's second state at ss with nominal passives
    shaper output railed at 1.68 V, so the holder's device was fully on and the loop sat
    in a saturated state of its own. With the one-sided holder and its floored time-out
    the operating point there is the normal one, and the noise bench gives 171.0 e.
+
+CI over its CPU budget
+   CI may take 20 times the CPU time of ``make count`` at tt on the same machine, and
+   on 529e2ec it took 156 CPU-minutes on a machine where that run took 474 s (19.8
+   times). The count benches set the scale, so making them cheaper also lowers the
+   budget. The other benches were timed one at a time at tt (``signoff sim``, about 13 s
+   of each being signoff's extraction of the drawn cells). The stability bench's hold
+   sweep took three quarters of its 158 s (see the holder sweeps above), and now takes
+   11 points. The linearity bench spaced its 12 pulses 20 us apart over 250 us, while
+   its post-processing reads the baseline in the 2 us before each pulse and the peak in
+   the 8 us after, so the pulses now come every 10 us over 130 us. The bench went from
+   49 to 37 s at tt and reads 0.146% at tt and 0.115% at ss_hot, against 0.137% and
+   0.106% with the wider spacing, so the shorter gaps move it by 0.01% of full scale. A dispersion ramp at 2 mV/us in place of 1 mV/us saved nothing, because
+   each sample's time goes mostly into its operating point and the discriminators'
+   transitions, so that bench is unchanged.

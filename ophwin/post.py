@@ -244,7 +244,7 @@ def extracted_cell(devices, instance):
     return all(numbered)
 
 
-def linearity(folder, first=10e-6, spacing=20e-6, count=12, step_e=1000.0):
+def linearity(folder, first=10e-6, spacing=10e-6, count=12, step_e=1000.0):
     table = measure.read_table(os.path.join(folder, "peaks.txt"), ["time", "v(shaper_out)"])
     charges = step_e * np.arange(1, count + 1)
     heights = []

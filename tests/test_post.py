@@ -178,12 +178,12 @@ def test_noise_refuses_an_inverted_pulse(tmp_path):
 
 
 def peaks_record(compression):
-    t = np.linspace(0, 250e-6, 125001)
+    t = np.linspace(0, 130e-6, 65001)
     v = np.full_like(t, 0.3)
     for k in range(12):
         charge = 1000.0 * (k + 1)
         height = GAIN * charge * (1 - compression * (charge / 12000.0) ** 2)
-        v += shaped(t, 10e-6 + k * 20e-6, height)
+        v += shaped(t, 10e-6 + k * 10e-6, height)
     return {"time": t, "v(shaper_out)": v}
 
 
