@@ -36,7 +36,7 @@ flow, two of the four planted faults and the datasheet are not built yet.
 ## Results
 
 Every figure below comes from one clean-clone CI run (`bash .ci/run` on commit
-536b4e8, `signoff run` on every configuration). In the channel's rows the preamplifier,
+f5c42d0, `signoff run` on every configuration). In the channel's rows the preamplifier,
 the shaper and the injector are their reduced extractions (wiring capacitance, fingers
 and resistor segments merged) and the bias block and the discriminators are schematics
 ("extracted" below; signoff's own table calls these rows "on the schematic", because two
@@ -48,7 +48,7 @@ ff_cold unless the row names fewer.
 |---|---|---|---|---|---|---|
 | ENC, 3 pF and 1 nA | 220 e | 185.9 e | ss_hot | extracted | noise | met |
 | ENC at typical (stretch) | 180 e | 175.6 e | tt | extracted | noise | met |
-| Shaper linearity, 1,000 to 12,000 e | 2% | 0.153% | ff_cold | extracted | linearity | met |
+| Shaper linearity, 1,000 to 12,000 e | 2% | 0.154% | ff_cold | extracted | linearity | met |
 | Low counts, 20 pulses of 8,450 and 9,540 e at 200 kHz | 20 | 20 | every corner | extracted | count | met |
 | High counts, same pulses | 10 | 10 | every corner | extracted | count | met |
 | Low and high counts with 100 pA of leakage (own rows) | 20, 10 | 20, 10 | tt | extracted | count_leakage_100p | met |
@@ -93,7 +93,7 @@ Other figures that the same run prints (channel, extracted as above, unless name
 | ENC, the rest (e) | 2.4 | 2.7 | 2.1 | 2.4 |
 | Reset Isat (nA) | 1.84 | 1.52 | 1.48 | 2.34 |
 | Preamplifier ENC alone, its own bench (e) | 170.3 | 169.9 | 155.0 | 176.5 |
-| Baseline before pulse 1 / 5 / 10 / 20 of the count bench (e) | -1 / -30 / -44 / -68 | -3 / +63 / +39 / +24 | -2 / +52 / +23 / -6 | -2 / -32 / -40 / -53 |
+| Baseline before pulse 1 / 5 / 10 / 20 of the count bench (e) | -1 / -29 / -44 / -68 | -3 / +63 / +39 / +24 | -2 / +52 / +23 / -6 | -2 / -32 / -40 / -53 |
 | Ripple, output movement (e) | 144 | 122 | 125 | 168 |
 | Shaper's own ripple shift, its own bench (e) | 144 | 125 | 128 | 162 |
 | Preamplifier crossover / closed-loop bandwidth (MHz) | 4.76 / 2.68 | 4.96 / 2.99 | 6.63 / 3.35 | 4.29 / 2.48 |
@@ -120,13 +120,13 @@ extracted cells. The stability bench also prints the closed-loop bandwidth that 
 from the loop gain, and the rise, overshoot and ringing of the preamplifier, stage 1 and
 shaper outputs after a 9,000 e charge.
 
-That CI run took 156 CPU-minutes (user plus sys: 9,295 s and 76 s) and 29.9 minutes on
-8 cores, over the 150 CPU-minutes that CI may use. The counter clock's edges then went
-from 1 to 5 ns (commit 529e2ec), which cut the count bench at tt from 553 to 474 s of CPU
-with the same counts, but the clean-clone run on 529e2ec still took 156 CPU-minutes
-(9,300 s and 83 s, 30.0 minutes), and passed with the same verdicts (`ci_time` in the
-pending list). Runs outside CI, on the channel as above (`make train` on commit e01460d,
-whose circuits are those of 536b4e8):
+That CI run took 48.5 CPU-minutes (user plus sys: 2,853 s and 56 s) and 11.2 minutes on
+8 cores. CI may take 20 times the CPU time of `make count` at tt on the same machine. In
+the same session `make count` took 189 s of CPU before the CI run and 284 s after it (in
+the run's clone), so CI took 15.4 times the lower figure. The stability bench's hold
+sweep and the linearity bench's pulse spacing were made cheaper for this (design notes,
+CI over its CPU budget). Runs outside CI, on the channel as above (`make train` on
+commit e01460d, whose circuits are those of f5c42d0):
 
 | Run | Figure | tt | ss_hot |
 |---|---|---|---|
