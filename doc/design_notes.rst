@@ -310,10 +310,10 @@ Holder sweeps at ss_hot
    so each point starts from a converged neighbour. A 40 mV sweep still stopped at
    0.461 V at ss_cold, past both levels it needs. With 25 mV the bench passes at every
    corner in the CI run. Every point of that sweep needs its own gmin stepping, about
-   2.3 s of CPU, so its 51 points took 119 s of the bench's 161 s at tt. The sweep now
-   takes 2.5 mV steps (11 points). At tt the 0.5 mV sweep gave hold levels of 0.599186
-   and 0.596063 V for 10 and 20 mV below VBL, and the 2.5 mV sweep gives them within
-   3 uV. The bench then takes 75 to 81 s at each of the four corners (``signoff sim``,
+   2.3 s of CPU, so its 51 points took 119 s of the deck's 161 s at tt (ngspice alone,
+   timed between analyses). The sweep now takes 2.5 mV steps (11 points). At tt the
+   0.5 mV sweep gave hold levels of 0.599186 and 0.596063 V for 10 and 20 mV below VBL,
+   and the 2.5 mV sweep gives them within 3 uV. The bench then takes 75 to 81 s at each of the four corners (``signoff sim``,
    one corner a run), and every stage and holder margin agrees within 0.1 deg with the
    clean-clone CI run on 536b4e8.
 
@@ -636,6 +636,7 @@ CI over its CPU budget
    its post-processing reads the baseline in the 2 us before each pulse and the peak in
    the 8 us after, so the pulses now come every 10 us over 130 us. The bench went from
    49 to 37 s at tt and reads 0.146% at tt and 0.115% at ss_hot, against 0.137% and
-   0.106% with the wider spacing, so the shorter gaps move it by 0.01% of full scale. A dispersion ramp at 2 mV/us in place of 1 mV/us saved nothing, because
-   each sample's time goes mostly into its operating point and the discriminators'
+   0.106% with the wider spacing, so the shorter gaps move it by 0.01% of full scale.
+   A dispersion ramp at 2 mV/us in place of 1 mV/us saved nothing, because each
+   sample's time goes mostly into its operating point and the discriminators'
    transitions, so that bench is unchanged.
