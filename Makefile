@@ -15,20 +15,20 @@ $(VVP): rtl/ophwin_counters_cosim.sv rtl/ophwin_counters.sv
 	iverilog -g2012 -o $@ $^
 
 # main job: the channel counting at one corner
-count: rtl
+count: rtl reduced
 	$(SIGNOFF) sim $(CONFIG) count --corner $(CORNER)
 
 # strip leakage at a 5% gain loss, outside the sign-off run
 LEAKAGE_CORNERS ?= ss_cold,tt,ss_hot,ff_cold
-leakage:
+leakage: reduced
 	$(SIGNOFF) sim benches/records.toml leakage --corner $(LEAKAGE_CORNERS) -j 2 --out build/leakage
 
 # 1 ms pulse train at 200 kHz, outside CI; one run folder per corner
-train: rtl
+train: rtl reduced
 	$(SIGNOFF) sim benches/records.toml train --corner tt -j 1 --out build/train/tt
 	$(SIGNOFF) sim benches/records.toml train --corner ss_hot -j 1 --out build/train/ss_hot
 
-bench-%: rtl
+bench-%: rtl reduced
 	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)
 
 test: rtl
@@ -61,12 +61,12 @@ layout-png: layout
 	$(PYTHON_EXE) -m ophwin.layout_png build/gds/ophwin_shaper.gds doc/ophwin_shaper_layout.png 300 1500
 
 # Magic's extraction with parallel fingers and resistor segments merged, for simulation
-reduced: layout
+reduced: $(LAYOUTS:%=build/reduced/%.spice)
+
+build/reduced/%.spice: build/gds/%.gds signoff/%.toml ophwin/reduce.py
 	mkdir -p build/reduced
-	for cell in $(LAYOUTS); do \
-	    $(SIGNOFF) extract -D reduced= signoff/$$cell.toml $$cell && \
-	    python3 -m ophwin.reduce build/extracted/$$cell.spice build/reduced/$$cell.spice || exit 1; \
-	done
+	$(SIGNOFF) extract -D reduced= signoff/$*.toml $*
+	python3 -m ophwin.reduce build/extracted/$*.spice $@
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI:
 # one run folder and one thread a run, JOBS runs at a time.
@@ -74,7 +74,7 @@ CROSSINGS := ff_highpass_cold ss_lowpass_hot ff_hot_low ss_cold_nominal vddp_hig
 CROSSING_BENCHES := startup noise linearity count injector stability
 JOBS ?= 4
 
-crossings: rtl
+crossings: rtl reduced
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	    echo "$$corner $$bench"; done; done | \

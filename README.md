@@ -149,7 +149,7 @@ everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make count` | main job: builds the counters and runs the count bench at the typical corner |
+| `make count` | main job: builds the counters and the reduced extractions of the drawn cells, then runs the count bench at the typical corner |
 | `make test` | the tests: measurement code, post-processing and the counter testbench |
 
 Targets outside CI: `make train` runs the 1 ms pulse train at tt and ss_hot,
