@@ -2,17 +2,31 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/ophwin.toml
 BLOCKS  := signoff/ophwin_preamp.toml signoff/ophwin_shaper.toml signoff/ophwin_injector.toml
 CORNER  ?= tt
-VVP     := build/rtl/ophwin_counters.vvp
+VVP     := build/rtl/ophwin_counters.vvp build/rtl/ophwin_logic.vvp
 
-.PHONY: all rtl count leakage train bench-% test signoff blocks crossings clean layout reduced layout-png
+.PHONY: all rtl count leakage train bench-% test signoff blocks crossings clean layout reduced layout-png flow logic-png
 
 all: rtl
 
 rtl: $(VVP)
 
-$(VVP): rtl/ophwin_counters_cosim.sv rtl/ophwin_counters.sv
+build/rtl/ophwin_counters.vvp: rtl/ophwin_counters_cosim.sv rtl/ophwin_counters.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
+
+build/rtl/ophwin_logic.vvp: rtl/ophwin_logic_cosim.sv rtl/ophwin_logic.sv rtl/ophwin_sequencer.sv rtl/ophwin_counters.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s ophwin_logic_cosim -o $@ $^
+
+# the channel's Verilog-A model, for the model benches and the scans
+OSDI := build/model/ophwin_channel.osdi
+
+.PHONY: model
+model: $(OSDI)
+
+$(OSDI): model/ophwin_channel.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # main job: the channel counting at one corner
 count: rtl reduced
@@ -28,13 +42,13 @@ train: rtl reduced
 	$(SIGNOFF) sim benches/records.toml train --corner tt -j 1 --out build/train/tt
 	$(SIGNOFF) sim benches/records.toml train --corner ss_hot -j 1 --out build/train/ss_hot
 
-bench-%: rtl reduced
+bench-%: rtl reduced model
 	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)
 
 test: rtl
 	python3 -m pytest -q tests
 
-signoff: rtl reduced
+signoff: rtl reduced model
 	status=0; for config in $(CONFIG) $(BLOCKS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # each drawn block's own row at one corner
@@ -59,6 +73,35 @@ layout-png: layout
 	$(PYTHON_EXE) -m ophwin.layout_png build/gds/ophwin_injector.gds doc/ophwin_injector_layout.png 900 950
 	$(PYTHON_EXE) -m ophwin.layout_png build/gds/ophwin_preamp.gds doc/ophwin_preamp_layout.png 1000 1000
 	$(PYTHON_EXE) -m ophwin.layout_png build/gds/ophwin_shaper.gds doc/ophwin_shaper_layout.png 300 1500
+
+# sequencer and counters through the stock OpenROAD flow on sky130hd, in build/flow
+FLOW_GDS := build/flow/results/sky130hd/ophwin_logic/base/6_final.gds
+
+flow:
+	flow/run.sh
+
+$(FLOW_GDS): flow/run.sh flow/config.mk flow/constraint.sdc rtl/ophwin_logic.sv rtl/ophwin_sequencer.sv rtl/ophwin_counters.sv
+	flow/run.sh
+
+logic-png: $(FLOW_GDS)
+	$(PYTHON_EXE) -m ophwin.layout_png $(FLOW_GDS) doc/ophwin_logic_layout.png 600 600
+
+# The datasheet's plots. RUNS holds the sign-off run's folder or any signoff sim --out
+# folders, and the two scan tables come from the model's make targets.
+RUNS ?= build/signoff/ophwin
+SCURVE_TABLE ?= build/scurve/scurve.csv
+RATE_TABLE ?= build/rate/rate.csv
+.PHONY: plots plots-corners plots-scans
+plots: plots-corners plots-scans
+
+plots-corners:
+	python3 -m ophwin.plots pulse doc/pulse_corners.png $(RUNS)
+	python3 -m ophwin.plots noise doc/noise_breakdown.png $(RUNS)
+	python3 -m ophwin.plots injector doc/injector_line.png $(RUNS)
+
+plots-scans:
+	python3 -m ophwin.plots scurve doc/scurve.png $(SCURVE_TABLE)
+	python3 -m ophwin.plots rate doc/count_rate.png $(RATE_TABLE)
 
 # Magic's extraction with parallel fingers and resistor segments merged, for simulation
 reduced: $(LAYOUTS:%=build/reduced/%.spice)

@@ -14,38 +14,65 @@ module ophwin_counters (
     output logic [15:0] count_h
 );
 
-    logic [1:0] sync_l, sync_h, sync_gate;
-    logic       last_l, last_h, last_gate;
+    logic [1:0] sync_gate;
+    logic       last_gate;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            sync_l    <= '0;
-            sync_h    <= '0;
             sync_gate <= '0;
-            last_l    <= 1'b0;
-            last_h    <= 1'b0;
             last_gate <= 1'b0;
         end else begin
-            sync_l    <= {sync_l[0], disc_l};
-            sync_h    <= {sync_h[0], disc_h};
             sync_gate <= {sync_gate[0], gate};
-            last_l    <= sync_l[1];
-            last_h    <= sync_h[1];
             last_gate <= sync_gate[1];
         end
     end
 
-    wire gate_on  = sync_gate[1];
-    wire gate_new = sync_gate[1] && !last_gate;
-    wire edge_l   = sync_l[1] && !last_l;
-    wire edge_h   = sync_h[1] && !last_h;
+    ophwin_window_counters window (
+        .clk, .rst_n, .gate_on(sync_gate[1]), .clear(sync_gate[1] && !last_gate),
+        .disc_l, .disc_h, .count_l, .count_h
+    );
+
+endmodule
+
+// Counter pair behind a gate that is already in the CLK domain, so the sequencer can
+// open the window and clear it on its own terms.
+module ophwin_window_counters (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        gate_on,
+    input  logic        clear,
+    input  logic        disc_l,
+    input  logic        disc_h,
+    output logic [15:0] count_l,
+    output logic [15:0] count_h
+);
+
+    logic [1:0] sync_l, sync_h;
+    logic       last_l, last_h;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sync_l <= '0;
+            sync_h <= '0;
+            last_l <= 1'b0;
+            last_h <= 1'b0;
+        end else begin
+            sync_l <= {sync_l[0], disc_l};
+            sync_h <= {sync_h[0], disc_h};
+            last_l <= sync_l[1];
+            last_h <= sync_h[1];
+        end
+    end
+
+    wire edge_l = sync_l[1] && !last_l;
+    wire edge_h = sync_h[1] && !last_h;
 
     ophwin_saturating_counter counter_l (
-        .clk, .rst_n, .clear(gate_new), .count_enable(gate_on && edge_l), .count(count_l)
+        .clk, .rst_n, .clear, .count_enable(gate_on && edge_l), .count(count_l)
     );
 
     ophwin_saturating_counter counter_h (
-        .clk, .rst_n, .clear(gate_new), .count_enable(gate_on && edge_h), .count(count_h)
+        .clk, .rst_n, .clear, .count_enable(gate_on && edge_h), .count(count_h)
     );
 
 endmodule
