@@ -14,7 +14,7 @@ build/rtl/ophwin_counters.vvp: rtl/ophwin_counters_cosim.sv rtl/ophwin_counters.
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
-build/rtl/ophwin_logic.vvp: rtl/ophwin_logic_cosim.sv rtl/ophwin_logic.sv rtl/ophwin_sequencer.sv rtl/ophwin_counters.sv
+build/rtl/ophwin_logic.vvp: rtl/tb/ophwin_logic_cosim.sv rtl/ophwin_logic.sv rtl/ophwin_sequencer.sv rtl/ophwin_counters.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s ophwin_logic_cosim -o $@ $^
 

@@ -640,3 +640,34 @@ CI over its CPU budget
    A dispersion ramp at 2 mV/us in place of 1 mV/us saved nothing, because each
    sample's time goes mostly into its operating point and the discriminators'
    transitions, so that bench is unchanged.
+
+Logic
+-----
+
+Second top module in the co-simulation
+   rtl/ophwin_counters.sv holds ophwin_counters, which the count bench uses, beside the
+   counter pair that the logic instantiates. Nothing in the logic instantiates
+   ophwin_counters, so Icarus built the logic's vvp with two top modules, and d_cosim
+   attached the counters with only a warning about mismatched port counts. The logic's
+   vvp is now built with ``-s ophwin_logic_cosim``.
+
+Ports wider than 32 bits under d_cosim
+   The first wrapper of the logic had one 39-bit input and one 35-bit output. Icarus saw
+   bits 32 to 38 of the input as unknown or floating, so PERIOD read as Z, every START
+   was refused and STROBE never rose. The wrapper now has ports of at most 16 bits
+   (control, N, PERIOD, the two counts and a status word), which d_cosim fills in the
+   order of the module's ports, most significant bit first.
+
+Clock of the model bench
+   The logic's bench around the model runs 10.45 ms, three bursts of two strobes at
+   34,000 cycles and a refused START. With the 20 MHz clock as an analog source each
+   cycle took about 20 time points (397,000 points a millisecond) and the run 336 s of
+   CPU, and a d_osc clock still took 85 s. The clock now runs inside Icarus, in the
+   bench's wrapper, so ngspice takes a time point only where the model or an output
+   needs it (106,000 points with a 100 ns limit) and the run takes about 8 s. STROBE
+   then reaches the model at ngspice's next time point, up to 100 ns late, which does
+   not change the charge.
+
+Unknowns after reset
+   Icarus 13's ``$isunknown`` returned 1 for some concatenations of known values (a 1-bit
+   and a 4-bit value), so the reset test counts unknown bits one at a time.
