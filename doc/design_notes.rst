@@ -671,3 +671,42 @@ Clock of the model bench
 Unknowns after reset
    Icarus 13's ``$isunknown`` returned 1 for some concatenations of known values (a 1-bit
    and a 4-bit value), so the reset test counts unknown bits one at a time.
+
+Model
+-----
+
+Pole-zero ratio from the charge
+   The model first took its pole-zero ratio from the charge that the preamplifier sends
+   into the summing node in 4 us, over the strip charge (19.09 at tt), and its peak came
+   out 1.3% under the transistor channel's. The network's charge runs about 1% above
+   its 4 us total early on and settles through a slow tail, so the shaper sees more
+   than the total. The ratio is now chosen so that the model's peak equals the preamp
+   block's pole-zero current run through the shaper block's measured response (19.32 at
+   tt), and the model gives 40.30 uV/e against 40.37 uV/e on transistors.
+
+Pulse charge of the stimulus
+   The PWL pulses that the model benches build carried 10/9 of the charge asked for,
+   because the width that set their current did not match the area of the pulse as
+   drawn. The current is now the charge over the pulse's area, and a test holds each
+   pulse to its charge. The Poisson train's lost counts at 500 kHz went
+   from 523 to 509 with the fix.
+
+Compiled model in copied trees
+   A check that rebuilt the compiled model only when it was older than the .va failed
+   in a copied tree, because ``cp -r`` does not keep times. Every model bench run now
+   compiles the .va into its own run folder, which takes under a second.
+
+A fault that the model follows
+   The first circuit fault aimed at the model row halved the shaper's bias. The shaper
+   block run measured the slower shaper, the model followed it, and the peaks agreed
+   within 1.40%, so the row passed. With the shaper's bias cut to one unit the shaper
+   block run itself failed, which leaves the row unmeasured rather than failed. Faults
+   in the preamplifier, shaper or injector files never reach the bench, which reads
+   their extractions. The planted fault is therefore in the bias block: the
+   preamplifier's output mirror drawn as two units in place of twenty. Its pole-zero
+   charge then rises over 2.4 us, which the model's single preamplifier pole does not
+   follow, and the model misses the transistor peaks by 4.3% at tt.
+
+OpenVAF keywords
+   OpenVAF reserves ``pulldown`` (a Verilog gate primitive), so the holder's variable has
+   another name. ngspice names the model's internal nodes ``n1#hold``, with a hash.
