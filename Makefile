@@ -4,7 +4,7 @@ BLOCKS  := signoff/ophwin_preamp.toml signoff/ophwin_shaper.toml signoff/ophwin_
 CORNER  ?= tt
 VVP     := build/rtl/ophwin_counters.vvp build/rtl/ophwin_logic.vvp
 
-.PHONY: all rtl count leakage train bench-% test signoff blocks crossings clean layout reduced layout-png flow logic-png
+.PHONY: all rtl count leakage leakage-step train bench-% test signoff blocks crossings clean layout reduced layout-png flow logic-png
 
 all: rtl
 
@@ -36,6 +36,10 @@ count: rtl reduced
 LEAKAGE_CORNERS ?= ss_cold,tt,ss_hot,ff_cold
 leakage: reduced
 	$(SIGNOFF) sim benches/records.toml leakage --corner $(LEAKAGE_CORNERS) -j 2 --out build/leakage
+
+# strip leakage stepped from 0 to 1 nA under 9,000 e pulses, outside CI
+leakage-step: reduced
+	$(SIGNOFF) sim benches/records.toml leakage_step --corner tt,ss_cold -j 2 --out build/leakage_step
 
 # 1 ms pulse train at 200 kHz, outside CI; one run folder per corner
 train: rtl reduced
