@@ -418,7 +418,10 @@ cases by hand and ran no simulation.
      - A leakage step from 0 to 1 nA gives a false count and about 65 us of readings
        some 8,000 e high.
      - None in the circuit: the datasheet states the dead time.
-     - Not covered (datasheet).
+     - leakage-step bench (``make leakage-step``, tt and ss_cold): the baseline sits
+       7,833 e (tt) and 9,691 e (ss_cold) high until the time-out fires, and the last
+       pulse read more than 500 e off comes 95 us after the step. The datasheet gives
+       the wait.
    * - K6
      - minor
      - The design notes, comments, README and pending list described circuits that were
