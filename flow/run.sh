@@ -8,7 +8,8 @@ if [ -n "${SIGNOFF_DIR:-}" ]; then
 else
     work=$root/build/flow
 fi
-cores=${NUM_CORES:-$(nproc)}
+# Two threads route this block in 152 s and 185 s of CPU, eight in 134 s and 267 s.
+cores=${NUM_CORES:-2}
 libs=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 results=$work/results/sky130hd/ophwin_logic/base
 reports=$work/reports/sky130hd/ophwin_logic/base
