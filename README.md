@@ -22,16 +22,19 @@ rails (preamplifier VDDP, shaper-and-discriminator VDDA, logic VDDD), each 1.71 
 
 ## Status
 
-The whole channel exists as transistor schematics, one block a file in `cells/`, with
-the window counters in SystemVerilog simulated inside ngspice by d_cosim on Icarus. The
+The whole channel exists as transistor schematics, one block a file in `cells/`. The
 preamplifier, the shaper and the injector are drawn in Magic by scripts in `layout/`,
 each DRC-clean and LVS-matched in its own configuration, and the channel's rows run on
-their reduced extractions; the bias block and the discriminators are schematics. Every
-row of the specification that has a bench is met at every corner. The 1 ms pulse train
-still moves the baseline by more than the 100 e target after 50 pulses (`holder_rate`
-in `signoff/pending`). The Verilog-A model, the test-mode sequencer with its OpenROAD
-flow, two of the four planted faults and the datasheet are not built yet.
-`signoff/pending` lists every open item with its measured value, and CI prints it.
+their reduced extractions; the bias block and the discriminators are schematics. The
+logic (window counters and the test-mode sequencer) is SystemVerilog, simulated inside
+ngspice by d_cosim on Icarus and taken through the stock OpenROAD flow on
+sky130_fd_sc_hd. A Verilog-A model of the channel (`model/`, compiled with OpenVAF)
+takes its parameters from block runs at each corner and carries the long records.
+Every row of the specification is met at every corner, except the stretch row on lost
+counts at 500 kHz. The 1 ms pulse train still moves the baseline by more than the
+100 e target after 50 pulses (`holder_rate` in `signoff/pending`). `signoff/pending`
+lists every open item with its measured value, and CI prints it. The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
@@ -142,30 +145,40 @@ comes from `make leakage` (not rerun on the extracted channel).
 ## Tools and set-up
 
 The project needs `signoff`, the sign-off command installed on the design machines,
-together with ngspice (with d_cosim), Icarus Verilog, Magic with the SKY130 kit, and
-Python 3 with NumPy (KLayout's Python module only for `make layout-png`). Only a
-`signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is on the pending list.
+together with ngspice (with d_cosim), Icarus Verilog, Magic with the SKY130 kit,
+OpenVAF, OpenROAD-flow-scripts with Yosys and OpenROAD (in `$FLOW_HOME`), and Python 3
+with NumPy, SciPy and Matplotlib (KLayout's Python module only for the layout
+pictures). Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
 | `make count` | main job: builds the counters and the reduced extractions of the drawn cells, then runs the count bench at the typical corner |
-| `make test` | the tests: measurement code, post-processing and the counter testbench |
+| `make test` | the tests: measurement, post-processing, model-bench, fit and plot code, and the logic runner |
 
-Targets outside CI: `make train` runs the 1 ms pulse train at tt and ss_hot,
-`make crossings` each block's shortest bench at the crossings of the specification's
-ranges, and `make leakage` the leakage capacity at each corner.
+Targets outside CI, each with its results recorded below or in the datasheet:
+
+| Command | What it does |
+|---|---|
+| `make train` | the 1 ms pulse train at 200 kHz at tt and ss_hot |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`doc/crossings.rst`) |
+| `make leakage` | the strip leakage at a 5% gain loss at each corner |
+| `make leakage-step` | strip leakage stepped from 0 to 1 nA under 9,000 e pulses, at tt and ss_cold |
+@SCAN_TARGETS@| `make plots` | the datasheet's plots from a sign-off run's folder (`RUNS=`) and the scan tables |
 
 Other targets: `make bench-NAME CORNER=ss_hot` runs one bench at one corner,
-`make blocks CORNER=ss_hot` the rows of the three drawn blocks, and
-`make signoff` runs the whole sign-off. CI (`.ci/run`) runs the tests and then
-`signoff run` on every configuration in `signoff/`: the channel (`ophwin.toml`), the
-crossings kept as rows (`ophwin_crossings.toml`) and the preamplifier, shaper and
-injector on their own rows (`ophwin_preamp.toml`, `ophwin_shaper.toml`,
-`ophwin_injector.toml`). The channel's benches are listed once, in
-`benches/channel.toml`. `make layout` builds the three GDS files from their scripts,
+`make blocks CORNER=ss_hot` the rows of the three drawn blocks, `make model` compiles
+the Verilog-A model, `make flow` runs the logic through the OpenROAD flow into
+`build/flow`, and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs the tests
+and then `signoff run` on every configuration in `signoff/`: the channel
+(`ophwin.toml`), the crossings kept as rows (`ophwin_crossings.toml`) and the
+preamplifier, shaper and injector on their own rows (`ophwin_preamp.toml`,
+`ophwin_shaper.toml`, `ophwin_injector.toml`). The channel's benches are listed once,
+in `benches/channel.toml`, and the model, model_rate and flow benches in
+`signoff/ophwin.toml`. `make layout` builds the three GDS files from their scripts,
 `make reduced` extracts them and merges parallel fingers and resistor segments
-(`ophwin/reduce.py`), and `make layout-png` renders the pictures in `doc/layout.rst`.
+(`ophwin/reduce.py`), and `make layout-png` and `make logic-png` render the pictures in
+`doc/`.
 
 The block rows load each block as the channel does. The preamplifier's ENC is read
 from the current it sends into the shaper's summing node (`benches/preamp_enc.sp`),
@@ -181,9 +194,11 @@ Mpz's conductance, with the discriminators as its load. The injector's bench
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and the channel top `ophwin_channel.spice` |
 | `layout/` | the Magic scripts that draw the preamplifier, the shaper and the injector, with their shared helpers |
-| `rtl/` | window counters in SystemVerilog, their d_cosim wrapper and testbench |
-| `benches/` | the ngspice decks that signoff runs; `benches/blocks/` holds the bring-up decks of each block |
-| `ophwin/` | measurement and post-processing code in Python |
+| `model/` | the channel's Verilog-A model |
+| `rtl/` | window counters and test-mode sequencer in SystemVerilog; `rtl/tb/` holds their testbenches and d_cosim wrappers |
+| `flow/` | the OpenROAD flow's configuration, constraints and script for the logic |
+| `benches/` | the ngspice decks that signoff runs; `benches/model/` holds the model bench's decks, `benches/blocks/` the bring-up decks of each block |
+| `ophwin/` | measurement, model-bench, scan, fit and plot code in Python |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `doc/` | design review table and design notes |
-| `tests/` | tests of the Python code and the counters; `tests/faults/` holds the planted faults |
+| `doc/` | datasheet, design review table, design notes, layout and crossings |
+| `tests/` | tests of the Python code; `tests/faults/` holds the planted faults and `tests/cases/` the plot tests' tables |
