@@ -1,0 +1,477 @@
+ophwin photon-counting channel
+==============================
+
+ophwin is one readout channel of an edge-on silicon-strip X-ray imager for dual-energy
+mammography and angiography. It counts photons in an energy window around the iodine
+K-edge at 33.17 keV, which is 9,040 e at 3.67 eV a pair. The channel takes the charge of
+a 3 pF strip with up to 1 nA of leakage, shapes it to 0.8 us peaking with 176 e rms of
+noise at typical, and counts it above a low and a high threshold in two 16-bit counters.
+A charge injector and a test-mode sequencer let a production tester scan the thresholds
+and read gain, noise and offset from the S-curves. Every analog device is a SKY130 1.8 V
+device and the logic is sky130_fd_sc_hd.
+
+Design
+------
+
+.. code-block:: text
+
+    strip 3 pF, 1 nA       VDDP                      VDDA                                   VDDD
+      |           +--------------------+   +--------------------------------------+   +--------------------+
+      +---- IN -->| preamp, Cf || Mf   |PZ | stage 1 (x5) -> stage 2a -> stage 2b |-->| DISC_L  counters   |
+      |           | Cpz || Mpz (20x)   |-->|   ^                            OUT   |   | DISC_H  16 bit x 2 |
+    injector ---->| VIN_REP replica    |-->|   +------ baseline holder <-----+    |   | sequencer          |
+    10 fF, ladder +--------------------+   |  discriminators: VTHL, VTHH          |   +--------------------+
+      ^ CODE[3:0], STROBE                  +--------------------------------------+
+    bias: weak-inversion beta multiplier on VDDP, sink currents to every block
+
+The strip's holes are integrated on Cf = 100 fF. Cf is discharged by Mf, a long pMOS in
+weak inversion whose saturation current Isat is set by a replica at 1.8 nA nominal, so Mf
+carries the strip leakage and the average signal current as long as their sum stays under
+Isat. Twenty copies of Cf and Mf (Cpz and Mpz) cancel the preamplifier's pole and send
+20 times the signal current into the shaper's summing node.
+
+The shaper is a CR-(RC)^2 of three real poles at tau = 0.4 us. Stage 1 integrates the PZ
+current on 400 fF with a 1 Mohm feedback, and stages 2a and 2b are inverting first-order
+stages of 4.3 each, so the output rises from its baseline by 40 uV/e at typical. The
+shaper is DC-coupled, so 1 nA of leakage would move its output by about 9,200 e. We hold
+the baseline with a slow loop that compares the output with VBL and feeds current into
+the summing node. It pulls down weakly while a pulse is above VBL, and a fast restore
+acts only more than 10 mV below VBL, so it follows the minima between pulses and not the
+pulse average.
+
+Each discriminator is a pMOS pair with a gain of 4 followed by a comparator with 4 to
+8 mV of hysteresis. Its output is a VDDA-level logic signal. The counters take both
+discriminators through two-flop synchronisers and edge detectors on the 20 MHz clock and
+saturate at 65,535.
+
+The injector puts C x V on a 10 fF MIM capacitor into the input. V is a tap of a
+16-tap res_high_po ladder fed with 10 uA (12 mV and about 750 e a step), chosen by
+CODE[3:0]. A rising STROBE connects the plate to the tap, and after the falling edge a
+weak constant current returns the plate to tap 0 over up to 1.7 ms, so the return adds
+only about -35 e. The ladder's top tap is brought out as VCAL, so that the tester can
+measure the step.
+
+The bias block is a beta multiplier in weak inversion with a res_high_po resistor and a
+start-up branch. It sits on the filtered VDDP rail and sinks a current into every block,
+which each block mirrors locally.
+
+Pins
+----
+
+============================  =========  ======  ==============================================
+Pin                           Direction  Domain  Function
+============================  =========  ======  ==============================================
+IN                            inout      VDDP    strip and injector node
+VTHL, VTHH                    in         VDDA    low and high thresholds, from the tester
+VBL                           in         VDDA    baseline level (0.30 V)
+CODE[3:0]                     in         VDDD    injector code
+STROBE                        in         VDDD    injector strobe, from the sequencer in test mode
+VCAL                          out        VDDA    top of the injector ladder, for measurement only
+DISC_L, DISC_H                out        VDDA    discriminator outputs to the counters
+SHAPER_OUT                    out        VDDA    shaper output, test point with a 1 pF pad load
+CLK                           in         VDDD    20 MHz clock
+RST_N                         in         VDDD    asynchronous reset, active low
+GATE                          in         VDDD    counting gate in normal mode
+TEST                          in         VDDD    test mode
+START                         in         VDDD    starts a burst in test mode
+N[15:0]                       in         VDDD    strobes in a burst
+PERIOD[15:0]                  in         VDDD    strobe period in clock cycles
+COUNT_L[15:0], COUNT_H[15:0]  out        VDDD    window counts
+BUSY                          out        VDDD    a burst is running
+ERROR                         out        VDDD    the last START was refused
+VDDP, VDDA, VDDD              supply             preamplifier, shaper-and-discriminator and logic rails
+VSSA, VSSD                    supply             analog and logic ground
+============================  =========  ======  ==============================================
+
+Counters and sequencer
+----------------------
+
+In normal mode (TEST low) the counters count while GATE is high. A rising GATE clears
+both counters, so each frame starts at zero, and the counts hold after GATE falls until
+the next frame.
+
+In test mode the sequencer drives STROBE and the counters' gate. A rising START fires N
+strobes, each high for 200 cycles (10 us) and one every PERIOD cycles. The counters are
+cleared when START is accepted and count over the N x PERIOD cycles of the burst, while
+BUSY is high. The tester must set N, PERIOD and CODE before it raises START.
+
+====================  ===========  =========================================================
+Setting or flag       Range        Rule
+====================  ===========  =========================================================
+N                     1 to 65,535  strobes in a burst; 0 is refused
+PERIOD                34,000 to    cycles from one rising STROBE to the next; a shorter
+                      65,535       period is refused (1.7 ms, the injector's slowest plate
+                                   return plus the 10 us high time)
+STROBE high time      200 cycles   fixed
+BUSY                  flag         high from an accepted START to the end of the burst
+ERROR                 flag         set by a refused START, cleared by the next accepted
+                                   START or by RST_N
+====================  ===========  =========================================================
+
+A START while BUSY is high is ignored. Leaving test mode ends a burst at once.
+
+Operating conditions
+--------------------
+
+==========================================  ===================  ===============================
+Condition                                   Range                Note
+==========================================  ===================  ===============================
+VDDP, VDDA, VDDD                            1.71 to 1.89 V       each rail on its own
+Temperature                                 0 to 70 C
+Strip capacitance                           3 pF
+Strip leakage                               0 to 1 nA            see the leakage table below
+VBL                                         0.30 V
+VTHL, VTHH source impedance                 10 kohm, 2 pF        as in every bench
+Clock                                       20 MHz
+==========================================  ===================  ===============================
+
+Results
+-------
+
+The figures below come from the clean-clone CI run on commit @COMMIT@ (``signoff run``
+on every configuration), unless a row names another run. "Extracted" means that the
+preamplifier, the shaper and the injector are their reduced extractions (wiring
+capacitance, fingers and resistor segments merged) and the bias block and the
+discriminators are schematics. The corners are tt (27 C, 1.8 V), ss_hot (70 C, 1.71 V,
+high R and C), ss_cold (0 C, 1.71 V, high R and C) and ff_cold (0 C, 1.89 V, low R
+and C), every rail at the corner's voltage.
+
+Channel
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 9 9 9 9 10 10
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - View
+     - Bench
+   * - ENC, 3 pF and 1 nA (e rms)
+     - 220
+     - 175.6
+     - 185.9
+     - 170.8
+     - 167.9
+     - extracted
+     - noise
+   * - Gain at the peak (uV/e)
+     -
+     - 40.3
+     - 35.9
+     - 35.6
+     - 45.5
+     - extracted
+     - noise
+   * - Peaking time (us)
+     -
+     - 0.89
+     - 1.12
+     - 1.10
+     - 0.70
+     - extracted
+     - noise
+   * - Linearity, 1,000 to 12,000 e (% of 12,000 e)
+     - 2
+     - 0.146
+     - 0.115
+     - 0.139
+     - 0.154
+     - extracted
+     - linearity
+   * - Low / high counts, 20 pulses of 8,450 and 9,540 e at 200 kHz
+     - 20 / 10
+     - 20 / 10
+     - 20 / 10
+     - 20 / 10
+     - 20 / 10
+     - extracted
+     - count
+   * - Ripple, output movement (e)
+     - 200
+     - 144.1
+     - 121.9
+     - 124.9
+     - 167.8
+     - extracted
+     - ripple
+   * - Ripple, counts at a 1,500 e threshold
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+     - ripple
+   * - Injector, deviation from its best line (e)
+     - 120
+     - 0.30
+     - 2.40
+     - 0.07
+     - 0.10
+     - extracted
+     - injector
+   * - Second of two code-15 strobes 1.7 ms apart, over the first
+     - 0.99 to 1.01
+     - 0.99999
+     - 0.99856
+     - 0.99969
+     - 1.0000
+     - extracted
+     - injector
+   * - Preamplifier phase margin (deg)
+     - 60
+     - 108.5
+     - 106.1
+     - 103.6
+     - 109.6
+     - extracted
+     - stability
+   * - Shaper and holder phase margin, worst loop (deg)
+     - 60
+     - 84.5
+     - 86.9
+     - 78.0
+     - 78.5
+     - extracted
+     - stability
+   * - Bias start-up to 2% (us)
+     - 50
+     - 13.0
+     - 12.4
+     - 24.4
+     - 12.6
+     - extracted
+     - startup
+   * - Holder overshoot after -3,000 e (%)
+     - 10
+     - 2.34
+     - 2.38
+     - 5.65
+     - 1.54
+     - extracted
+     - overshoot
+   * - Model against transistors, worst peak error (%)
+     - 3
+     - 0.395
+     - 0.640
+     - 0.431
+     - 1.021
+     - model
+     - model
+
+Rows at one corner or with mismatch:
+
+==============================================  ========  ==========  ==================  ==========  ==================
+Figure                                          Limit     Value       Corner              View        Bench
+==============================================  ========  ==========  ==================  ==========  ==================
+Analog power, VDDP and VDDA, idle               1.3 mW    1.039 mW    tt                  extracted   power
+Low threshold dispersion, sigma of 30 samples   100 e     68.8 e      tt                  extracted   dispersion
+High threshold dispersion, sigma of 30 samples  100 e     55.1 e      tt                  extracted   dispersion
+Reset Isat, worst of 30 samples                 1.29 nA   1.316 nA    ss_cold             extracted   reset
+Counts with 100 pA of leakage, low / high       20 / 10   20 / 10     tt                  extracted   count_leakage_100p
+Counts with 500 pA of leakage, low / high       20 / 10   20 / 10     tt                  extracted   count_leakage_500p
+Power-up, baseline within 100 e of VBL          1,000 us  500 / 861   tt / ss_cold        extracted   powerup
+Power-up, one count on each discriminator       1 / 1     1 / 1       tt / ss_cold        extracted   powerup
+Lost low counts at 500 kHz, Poisson (stretch)   0         509 of 938  tt                  model       model_rate
+Logic bench failures                            0         0           Icarus and d_cosim  RTL, model  logic
+Unknown outputs after reset                     0         0           Icarus              RTL         logic
+==============================================  ========  ==========  ==================  ==========  ==================
+
+The ENC at typical also meets the 180 e stretch row. The 500 kHz stretch row is not
+met: a Poisson train at that mean rate piles up pulses within the shaper's resolving
+time, and the model counts about half of them (the count-rate curve below). A periodic
+500 kHz train loses no count at tt.
+
+Logic block
+~~~~~~~~~~~
+
+The sequencer and counters go through the stock OpenROAD flow on sky130_fd_sc_hd
+(``flow/run.sh``). The routed block is timed one corner at a time with a 5% derate on
+cells and wires (early 0.95, late 1.05), at the ss 100 C 1.60 V and ff -40 C 1.95 V
+libraries, which bracket the logic rail and the temperature range.
+
+=============================  ====================
+Figure                         Value
+=============================  ====================
+Setup slack, slow / fast (ns)  33.54 / 38.05
+Hold slack, slow / fast (ns)   0.192 / 0.123
+Derate (%)                     5
+Detailed-routing violations    0
+Cells (without fill and taps)  635
+Die                            121.6 um by 121.6 um
+=============================  ====================
+
+.. image:: ophwin_logic_layout.png
+   :width: 400
+
+Curves
+~~~~~~
+
+.. image:: pulse_corners.png
+   :width: 600
+
+The shaper output for a 9,000 e strip charge at the four corners (linearity bench,
+extracted). The peaking time follows the passive corner, 0.70 us at ff_cold to 1.12 us
+at ss_hot, and the gain the MIM and resistor corners.
+
+.. image:: noise_breakdown.png
+   :width: 600
+
+The noise by block (noise bench, extracted). The preamplifier's reset and input device
+and the strip's own shot noise set most of it. ngspice's devices are silent in
+transient, so every noise figure here comes from ``.noise`` through the shaper.
+
+.. image:: injector_line.png
+   :width: 600
+
+The injector's charge per code and its deviation from the best line (injector bench,
+extracted). The step changes by up to 24% with the corner, see the tester's procedure.
+
+Layout
+------
+
+The preamplifier, the shaper and the injector are drawn by Magic scripts (layout/), each
+inside a p-tap guard ring on VSSA, DRC-clean and LVS-matched in its own sign-off
+configuration. doc/layout.rst describes each floorplan.
+
+============  ======================  ==========
+Cell          Size                    Area
+============  ======================  ==========
+Preamplifier  276 um by 276 um        76,408 um2
+Shaper        about 125 um by 591 um  74,087 um2
+Injector      82.4 um by 86.4 um      7,123 um2
+============  ======================  ==========
+
+.. image:: ophwin_preamp_layout.png
+   :width: 400
+
+.. image:: ophwin_shaper_layout.png
+   :width: 150
+
+.. image:: ophwin_injector_layout.png
+   :width: 400
+
+Model
+-----
+
+The Verilog-A model (``model/ophwin_channel.va``, compiled with OpenVAF) carries the
+preamplifier's charge step on Cf and its reset current limited at Isat, the
+pole-zero cancelled CR-(RC)^2, the baseline holder with its restore and time-out
+branches, the baseline offset, the injector with its slow plate return, and two tanh
+discriminators with hysteresis. The model bench takes its parameters at each corner from
+block runs on the same netlists and compares the model with the transistor channel on
+the peaks of charges from 1,000 to 12,000 e.
+
+The parameters that the model bench found at each corner (model bench in the CI run,
+blocks extracted as above):
+
+=========================================  ======  ======  =======  =======
+Parameter                                  tt      ss_hot  ss_cold  ff_cold
+=========================================  ======  ======  =======  =======
+Reset Isat (nA)                            1.880   1.601   1.470    2.303
+Feedback capacitance, charge over step     132.9   136.7   136.9    139.5
+(fF)
+Pole-zero ratio                            19.32   19.37   19.46    19.17
+Preamplifier pole (ns)                     47.1    51.8    49.8     42.9
+Shaper gain per summing-node electron      2.092   1.849   1.833    2.387
+(uV)
+Shaper pole, three equal poles (us)        0.392   0.497   0.487    0.304
+Baseline offset (mV)                       0.10    0.23    0.53     -0.30
+Holder device slope (mV)                   164     195     181      136
+Restore current, largest (nA)              6.36    4.85    10.6     6.00
+Discriminator offset (mV)                  -0.14   -0.14   -0.21    -0.14
+Discriminator hysteresis (mV)              0.89    1.00    0.78     0.85
+Injector step (e)                          802.0   990.5   962.3    647.9
+Gain at the strip, model (uV/e)            40.30   35.74   35.60    45.58
+Gain at the strip, transistors (uV/e)      40.37   35.94   35.66    45.50
+Worst peak error (%)                       0.395   0.640   0.431    1.021
+=========================================  ======  ======  =======  =======
+
+The model's three equal shaper poles peak at 0.84 us at tt against 0.89 us on
+transistors, so the model is meant for amplitudes, counts and rates, and its pulse
+shape is close but not exact. The holder's pull-down, time-out, floor and restore lag
+are design values, not measured.
+
+For threshold scans a seeded input current noise, white and switched on only in a
+window around each strobe, stands in for the devices' noise. It is scaled to the ENC of
+the noise bench, and at tt it gives 0.98 of the expected output rms.
+
+@SCANS@
+
+Tester's procedure
+------------------
+
+Gain and thresholds
+~~~~~~~~~~~~~~~~~~~
+
+A threshold in electrons is (VTH - VBL - offset) over the gain. The gain must be
+measured with a known charge, because the injector's step follows the MIM corner and the
+process through the CTAT share of its ladder current:
+
+==============================  ======  ======  =======  =======
+Injector figure                 tt      ss_hot  ss_cold  ff_cold
+==============================  ======  ======  =======  =======
+Charge per code step (e)        802     991     962      648
+Step from 0 to 70 C (ppm/C)     429     413     413      501
+Charge after a falling STROBE   -35     -31     -32      -40
+in the next 2 us (e)
+==============================  ======  ======  =======  =======
+
+The step's spread over the corners is -19% to +24% of typical, so an uncalibrated
+injector gain can be off by that much. VCAL is the ladder's top tap, 15 steps above
+VSSA. Measuring it removes the ladder's share of the spread, and the MIM capacitor's
+corner remains. Over 0 to 70 C the step moves by about 3%.
+
+S-curves
+~~~~~~~~
+
+The tester sets TEST, CODE, N and PERIOD, raises START and reads COUNT_L and COUNT_H when
+BUSY falls. One point of an S-curve is one burst of N strobes at a threshold. A burst
+takes N x PERIOD cycles, and PERIOD must be at least 34,000 cycles (1.7 ms at 20 MHz),
+because the plate of the injector returns to tap 0 by a constant current after each
+strobe and a shorter period would inject less on the next one. A START with a shorter
+PERIOD, or with N = 0, is refused and sets ERROR.
+
+@SCURVE_TIMING@
+
+Leakage
+-------
+
+The baseline holder removes the strip's leakage up to the point where the reset Mf
+saturates. The table gives the leakage at which the gain for a 9,000 e charge has fallen
+by 5% (``make leakage`` on commit 48af0cd, extracted), and the reset's Isat.
+
+=====================================  ======  ======  =======  =======
+Figure                                 tt      ss_hot  ss_cold  ff_cold
+=====================================  ======  ======  =======  =======
+Leakage at a 5% gain loss (nA)         1.89    1.60    1.48     2.35
+Reset Isat, nominal (nA)               1.84    1.52    1.48     2.34
+=====================================  ======  ======  =======  =======
+
+Every corner carries the specification's 1 nA. The average signal current adds to the
+leakage (0.29 nA at 200 kHz of 9,000 e, 0.72 nA at 500 kHz), so at ss_cold and ss_hot a
+500 kHz rate of 9,000 e photons with 1 nA of leakage saturates the reset.
+
+A leakage step from 0 to 1 nA shifts the baseline until the holder catches up. The
+leakage-step bench (``make leakage-step`` on commit 37afb76, extracted, 9,000 e pulses
+every 10 us from 5 us after the step) gives:
+
+===========================================================  ======  =======
+Figure                                                       tt      ss_cold
+===========================================================  ======  =======
+Baseline before the first pulse after the step (e)           +7,833  +9,691
+Deepest undershoot before a pulse (e)                        -784    -651
+Last pulse read more than 500 e off, after the step (us)     95      95
+Baseline 195 us after the step (e)                           -120    -51
+Low-threshold edges less pulses, 200 us after the step       -5      -6
+===========================================================  ======  =======
+
+The baseline stays up by the step's full size until the holder's 60 us time-out fires,
+the low discriminator stays high over the pulses in that time, and the baseline then
+undershoots before it returns. A tester that changes the strip bias should therefore
+wait at least 100 us before it counts.
