@@ -41,6 +41,22 @@ leakage: reduced
 leakage-step: reduced
 	$(SIGNOFF) sim benches/records.toml leakage_step --corner tt,ss_cold -j 2 --out build/leakage_step
 
+# holder detector's trip less the rest level over 30 samples, outside CI
+.PHONY: holder-trip holder-overload
+HOLDER_SEED ?= 1
+holder-trip: reduced
+	$(SIGNOFF) sim benches/records.toml holder_trip --corner tt --samples 30 --seed $(HOLDER_SEED) -j 2 \
+	    --out build/holder_trip/tt
+	python3 -m ophwin.holder trip build/holder_trip/tt 30
+	$(SIGNOFF) sim benches/records.toml holder_trip --corner ss_cold --samples 30 --seed $(HOLDER_SEED) -j 2 \
+	    --out build/holder_trip/ss_cold
+	python3 -m ophwin.holder trip build/holder_trip/ss_cold 30
+
+# output held high for 500 us, outside CI; one run folder per corner
+holder-overload: reduced
+	$(SIGNOFF) sim benches/records.toml holder_overload --corner tt -j 1 --out build/holder_overload/tt
+	$(SIGNOFF) sim benches/records.toml holder_overload --corner ss_cold -j 1 --out build/holder_overload/ss_cold
+
 # 1 ms pulse train at 200 kHz, outside CI; one run folder per corner
 train: rtl reduced
 	$(SIGNOFF) sim benches/records.toml train --corner tt -j 1 --out build/train/tt
@@ -106,6 +122,31 @@ plots-corners:
 plots-scans:
 	python3 -m ophwin.plots scurve doc/scurve.png $(SCURVE_TABLE)
 	python3 -m ophwin.plots rate doc/count_rate.png $(RATE_TABLE)
+
+# S-curves through the injector and count-rate sweeps on the channel's model, outside CI.
+# The scans run 2 decks at a time unless JOBS is given.
+SCAN_JOBS = $(if $(filter command line environment,$(origin JOBS)),$(JOBS),2)
+.PHONY: scurve rate model-speed
+
+scurve: reduced
+	rm -rf build/scurve
+	SCAN_JOBS=$(SCAN_JOBS) $(SIGNOFF) sim benches/records.toml scurve --corner $(CORNER) -j 1 --out build/scurve/run
+	cp build/scurve/run/spec/scurve/$(CORNER)/scurve.csv build/scurve/scurve.csv
+
+# with the 500 kHz periodic train at ss_cold, whose Isat is the lowest
+rate: reduced
+	rm -rf build/rate
+	SCAN_JOBS=$(SCAN_JOBS) $(SIGNOFF) sim benches/records.toml rate --corner $(CORNER) -j 1 --out build/rate/run
+	cp build/rate/run/spec/rate/$(CORNER)/rate.csv build/rate/rate.csv
+	$(SIGNOFF) sim benches/records.toml rate_point --corner ss_cold -j 1 --out build/rate/ss_cold
+
+# the count bench's stimulus on the model against the transistor count bench, CPU over CPU
+model-speed: rtl reduced
+	rm -rf build/speed
+	mkdir -p build/speed
+	$(SIGNOFF) sim benches/records.toml model_speed --corner $(CORNER) -j 1 --out build/speed/model
+	/usr/bin/time -f "%U %S" -o build/speed/count.time $(SIGNOFF) sim $(CONFIG) count --corner $(CORNER) -j 1 --out build/speed/count
+	python3 -m ophwin.scans ratio build/speed/model/spec/model_speed/$(CORNER)/command.log build/speed/count.time
 
 # Magic's extraction with parallel fingers and resistor segments merged, for simulation
 reduced: $(LAYOUTS:%=build/reduced/%.spice)
