@@ -185,8 +185,9 @@ XDN1 dn dn VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.
 XDN2 hold dn VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 copy into the hold node
 
 * pulse detector
-* The sense side has four units and the VBL side three, so the detector trips about
-* nUT ln 4/3 (10 mV) above VBL with no reference of its own. The units share one
+* The sense side has four units and the VBL side three, so the detector trips above
+* VBL with no reference of its own: 16 mV above the rest level at tt, 9.6 mV in the
+* worst of 30 mismatch samples (make holder-trip). The units share one
 * geometry, because devices of W = 5 and 7 um fall in model bins whose thresholds
 * differ by more than that offset. The detector drives the time-out below. It does
 * not gate the 85 pA pull-down: a switch in the pull-down's source took the charge of
@@ -208,9 +209,8 @@ XDL quiet IB_SHP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 nf=1 ad=0.15 as
 * time-out
 * An output that stays above the trip level for about 60 us is no pulse but a
 * baseline far too high (after power-up, or after a long overload). Random pulses
-* at 200 kHz keep it above the trip for 20 us now and then, but not for 60 us. The 20 nA
-* pull-down below then brings it back, at 2 mV/us of hold node, until the output
-* falls below the trip.
+* at 200 kHz keep it above the trip for 20 us now and then, but not for 60 us. The
+* strong pull-down below then brings it back until the output falls below the trip.
 XTC1 tc pn VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ charging current, two L = 10 units
 XTC2 late pn tc VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XTR late quiet VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clears the time-out below the trip
@@ -223,10 +223,12 @@ XIP3 busy quiet VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=
 XIN3 busy quiet VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * strong pull-down with a floor
-* A pMOS pair compares the hold node with the replica XHR and hands its 20 nA to the
-* pull-down mirror only while the hold node is above the replica level, so the pull-down
-* fades within a few nUT there. XMH carries about 150 nA at that level, well short of
-* the state where stage 1 saturates and the loop's sign turns.
+* A pMOS pair compares the hold node with the replica XHR and hands its tail to the
+* pull-down mirror while the hold node is above the replica level. With the output held
+* high for 500 us (make holder-overload) the hold node still falls past that level to a
+* few millivolts, because the pull-down fades only slowly below it. Stage 1 then keeps
+* over 0.5 V to its rails, so the loop never reaches the state where its sign turns, and
+* the baseline returns once the overload ends.
 XCT ct pn VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 20 nA
 XCA VSSA hold ct VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the tail once hold falls below the floor
 XCB cm hr ct VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XCA

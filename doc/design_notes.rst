@@ -710,3 +710,21 @@ A fault that the model follows
 OpenVAF keywords
    OpenVAF reserves ``pulldown`` (a Verilog gate primitive), so the holder's variable has
    another name. ngspice names the model's internal nodes ``n1#hold``, with a hash.
+
+Holder records
+--------------
+
+Detector trip over mismatch
+   A one-way ramp of the output at 2 mV/us read the detector's trip about 2 mV high,
+   because the detector lags the ramp by about a microsecond. The holder-trip bench
+   forces the output through 1 ohm up from VBL - 30 mV to VBL + 45 mV and back at
+   1 mV/us and averages the two crossings. The trip then lies 16.2 mV above the rest
+   level at tt, not the 10 to 11 mV that the detector's 4:3 ratio suggests.
+
+Overload by a DC input
+   A DC current of 10 or 100 nA into the input did not hold the output high for 500 us:
+   the holder brought the output back while the current still flowed, and at 100 nA the
+   preamplifier railed, so little reached the summing node. The overload bench now
+   forces the output to 1.2 V through a switch for 500 us. The first reading right
+   after the switch opened was a -96 mV spike of the switch, so the bench reads the
+   output's average 10 to 20 us after the release.

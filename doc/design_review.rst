@@ -387,8 +387,9 @@ cases by hand and ran no simulation.
        mismatch from its small units, loads and the restore pair, so 2 to 3% of channels
        could sit tripped at rest and cycle through the time-out.
      - Detector units at 8 um2, their mirror at 16 um2 and the restore pair at 64 um2.
-     - dispersion bench, 30 samples (README). A per-sample print of the trip level less
-       the rest level is not built (holder_review).
+     - holder-trip bench (``make holder-trip``, 30 samples, seed 1): the trip lies
+       15.7 mV above the rest level on average at tt, 2.9 mV rms, 9.6 mV in the worst
+       sample (14.4, 3.1 and 7.6 mV at ss_cold). No sample is tripped at rest.
    * - K2
      - major
      - Random arrivals at 200 kHz keep the output above the trip for 20 us often enough
@@ -411,8 +412,11 @@ cases by hand and ran no simulation.
        state where stage 1 saturates.
      - A pMOS pair compares the hold node with the replica and hands the 20 nA to VSSA
        below it.
-     - Not covered by a bench of its own: a bench that holds the output high for 500 us
-       and reads the hold level is still to do (holder_review).
+     - holder-overload bench (``make holder-overload``, tt and ss_cold): the hold node
+       still falls past the floor to about 3 mV over 500 us, so the pair is no floor
+       either. Stage 1 keeps at least 514 mV to its rails, so it does not saturate, and
+       the baseline is back within 100 e 786 us (tt) and 400 us (ss_cold) after the
+       overload. The floor stays open in holder_review.
    * - K5
      - minor
      - A leakage step from 0 to 1 nA gives a false count and about 65 us of readings
