@@ -298,7 +298,7 @@ def write_csv(path, columns, rows):
 
 
 def run_all(jobs, tasks):
-    """Runs the callables at most jobs at a time, in order of results."""
+    """Runs the callables, at most jobs at a time, and returns their results in order."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         return list(pool.map(lambda task: task(), tasks))
 
