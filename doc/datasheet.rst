@@ -401,7 +401,55 @@ For threshold scans a seeded input current noise, white and switched on only in 
 window around each strobe, stands in for the devices' noise. It is scaled to the ENC of
 the noise bench, and at tt it gives 0.98 of the expected output rms.
 
-@SCANS@
+Scans on the model
+~~~~~~~~~~~~~~~~~~
+
+Records too long for transistors run on the model at tt, with its parameters from the
+same block runs (``make scurve``, ``make rate`` and ``make model-speed``, run on the code
+of commit 582b2b1).
+
+.. image:: scurve.png
+   :width: 600
+
+The S-curve scan strobes every code from 1 to 15 through the injector, 100 strobes a
+point at the 1.7 ms period, with the low threshold in 61 steps of 1 mV around each
+code's 50% point. The erfc fits give:
+
+==========================  =============  ======================
+Figure                      Model scan     Elsewhere
+==========================  =============  ======================
+Gain (uV/e)                 40.28          40.3 (noise bench)
+Offset above VBL (mV)       0.08           0.10 (model bench)
+Noise (e rms)               174.5          175.6 (noise bench)
+Peaking time (us)           0.839          0.89 (noise bench)
+==========================  =============  ======================
+
+The noise is the input noise source's, scaled to the noise bench's ENC, so the scan
+checks the fit and the procedure rather than the noise itself. Code 0 is not scanned,
+because with no charge the counts measure noise crossings in the counting window.
+
+.. image:: count_rate.png
+   :width: 600
+
+The count-rate sweep puts 9,000 e pulses on 1 nA of leakage, periodic and Poisson, from
+10 kHz to 1 MHz, each in a 10 ms frame after 2 ms of settling, with the thresholds at
+5,000 and 9,040 e. A periodic train is counted in full up to 500 kHz. At 1 MHz the
+pulses are 1 us apart, the output never falls below the low threshold and nothing is
+counted. Poisson arrivals fit a paralysable dead time of 1.52 us (4.4% rms, against
+2.73 us and 7.8% non-paralysable), so 10% of the counts are lost at 69 kHz and about
+57% at 500 kHz. The high counts of a Poisson train are pile-ups, because 9,040 e sits
+only 40 e above the 9,000 e pulse.
+
+At ss_cold the reset's Isat (1.47 nA) is under the 1.72 nA of 1 nA of leakage and
+9,000 e at 500 kHz. On the model the preamplifier then sits on its output limit, and
+the pulses come through about 20% smaller, but the model's limit is a soft clamp that
+has not been compared with transistors there. Which of the two the transistor channel
+does is open (``isat_500khz`` in the pending list).
+
+The model runs the count bench's 130 us of 20 pulses in 0.286 s of CPU, against
+256.9 s for the transistor channel with its counters in the same target, 897 times
+faster. The model figure is the ngspice run alone, and the transistor figure includes
+signoff's extraction and the counters in d_cosim.
 
 Tester's procedure
 ------------------
@@ -437,7 +485,11 @@ because the plate of the injector returns to tap 0 by a constant current after e
 strobe and a shorter period would inject less on the next one. A START with a shorter
 PERIOD, or with N = 0, is refused and sets ERROR.
 
-@SCURVE_TIMING@
+A scan of codes 1 to 15 with 61 threshold steps and 100 strobes a point, as in the
+model scan above, takes 15 x 61 x 100 x 1.7 ms = 156 s. The noise at typical is about
+7 mV at the output, so steps of 1 mV and a span of 4 sigma on each side are enough for
+the fit. Each code's 50% point lies at VBL plus the code's charge times the gain, and
+the step between codes is about 32 mV at typical.
 
 Leakage
 -------

@@ -164,7 +164,12 @@ Targets outside CI, each with its results recorded below or in the datasheet:
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`doc/crossings.rst`) |
 | `make leakage` | the strip leakage at a 5% gain loss at each corner |
 | `make leakage-step` | strip leakage stepped from 0 to 1 nA under 9,000 e pulses, at tt and ss_cold |
-@SCAN_TARGETS@| `make plots` | the datasheet's plots from a sign-off run's folder (`RUNS=`) and the scan tables |
+| `make holder-trip` | the holder's detector trip less the rest level over 30 mismatch samples, at tt and ss_cold |
+| `make holder-overload` | the shaper output held high for 500 us, hold level and recovery, at tt and ss_cold |
+| `make scurve` | S-curves through the injector on the model: codes 1 to 15, 61 steps of 1 mV, 100 strobes a point, erfc fits |
+| `make rate` | count-rate sweeps on the model, periodic and Poisson, 10 kHz to 1 MHz, 10 ms frames, dead-time fits |
+| `make model-speed` | the count bench's 20 pulses on the model against the transistor count bench, CPU over CPU |
+| `make plots` | the datasheet's plots from a sign-off run's folder (`RUNS=`) and the scan tables |
 
 Other targets: `make bench-NAME CORNER=ss_hot` runs one bench at one corner,
 `make blocks CORNER=ss_hot` the rows of the three drawn blocks, `make model` compiles
