@@ -84,15 +84,8 @@ def main(argv=None):
     if len(argv) not in (2, 3) or argv[0] != "trip":
         print("usage: python3 -m ophwin.holder trip FOLDER [COUNT]", file=sys.stderr)
         return 2
-    try:
-        count = int(argv[2]) if len(argv) == 3 else None
-        figures = trip(argv[1], count)
-    except (measure.MeasureError, ValueError) as error:
-        print(f"trip: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.report("trip", lambda: trip(argv[1], int(argv[2]) if len(argv) == 3 else None),
+                          errors=(measure.MeasureError, ValueError))
 
 
 if __name__ == "__main__":

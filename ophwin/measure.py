@@ -1,6 +1,7 @@
 """Waveform measurements shared by the benches and the model flow."""
 
 import math
+import sys
 
 import numpy as np
 
@@ -410,3 +411,15 @@ def shaped_noise(frequency, density, tau):
     weight = scale * scale / (1.0 + (2.0 * math.pi * f * tau) ** 2) ** 3
     power = np.trapezoid(density * density * weight * f, np.log(f))
     return float(math.sqrt(power))
+
+
+def report(label, action, errors=(MeasureError,)):
+    """Prints the figures that action returns, one `name = value` a line; 1 on a failure."""
+    try:
+        figures = action()
+    except errors as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

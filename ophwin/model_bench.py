@@ -773,14 +773,7 @@ def main(argv=None):
     if len(argv) != 1 or argv[0] not in BENCHES:
         print(f"usage: python3 -m ophwin.model_bench {{{'|'.join(BENCHES)}}}", file=sys.stderr)
         return 2
-    try:
-        figures = BENCHES[argv[0]](Context())
-    except measure.MeasureError as error:
-        print(f"model_bench {argv[0]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.report(f"model_bench {argv[0]}", lambda: BENCHES[argv[0]](Context()))
 
 
 if __name__ == "__main__":

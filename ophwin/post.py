@@ -586,14 +586,7 @@ def main(argv=None):
     if not folder:
         print("no run folder: give one or set SIGNOFF_DIR", file=sys.stderr)
         return 2
-    try:
-        figures = BENCHES[argv[0]](folder)
-    except measure.MeasureError as error:
-        print(f"{argv[0]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.report(argv[0], lambda: BENCHES[argv[0]](folder))
 
 
 if __name__ == "__main__":

@@ -644,21 +644,13 @@ BENCHES = {"scurve": scurve_bench, "rate": rate_bench, "rate-point": rate_point_
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    try:
-        if len(argv) == 3 and argv[0] == "ratio":
-            figures = speed_ratio(argv[1], argv[2])
-        elif len(argv) == 1 and argv[0] in BENCHES:
-            figures = BENCHES[argv[0]](bench.Context())
-        else:
-            print(f"usage: python3 -m ophwin.scans {{{'|'.join(BENCHES)}}}\n"
-                  "       python3 -m ophwin.scans ratio MODEL_LOG COUNT_TIME", file=sys.stderr)
-            return 2
-    except measure.MeasureError as error:
-        print(f"scans {argv[0]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    if len(argv) == 3 and argv[0] == "ratio":
+        return measure.report("scans ratio", lambda: speed_ratio(argv[1], argv[2]))
+    if len(argv) == 1 and argv[0] in BENCHES:
+        return measure.report(f"scans {argv[0]}", lambda: BENCHES[argv[0]](bench.Context()))
+    print(f"usage: python3 -m ophwin.scans {{{'|'.join(BENCHES)}}}\n"
+          "       python3 -m ophwin.scans ratio MODEL_LOG COUNT_TIME", file=sys.stderr)
+    return 2
 
 
 if __name__ == "__main__":
