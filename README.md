@@ -39,12 +39,13 @@ lists every open item with its measured value, and CI prints it. The datasheet i
 ## Results
 
 Every figure below comes from one clean-clone CI run (`bash .ci/run` on commit
-f5c42d0, `signoff run` on every configuration). In the channel's rows the preamplifier,
+935f18e, `signoff run` on every configuration). In the channel's rows the preamplifier,
 the shaper and the injector are their reduced extractions (wiring capacitance, fingers
 and resistor segments merged) and the bias block and the discriminators are schematics
 ("extracted" below; signoff's own table calls these rows "on the schematic", because two
-of the five cells are). The block rows run on the block's own extraction. No figure
-comes from a model. The worst value is taken over the corners tt, ss_hot, ss_cold and
+of the five cells are). The block rows run on the block's own extraction. The model
+rows compare the Verilog-A model with that channel, and the logic rows come from RTL
+and the routed block. The worst value is taken over the corners tt, ss_hot, ss_cold and
 ff_cold unless the row names fewer.
 
 | Row | Limit | Worst | Where | View | Bench | Status |
@@ -65,7 +66,14 @@ ff_cold unless the row names fewer.
 | Preamplifier phase margin | 60 deg | 103.6 deg | ss_cold | extracted | stability | met |
 | Shaper and holder phase margin | 60 deg | 78.0 deg | ss_cold | extracted | stability | met |
 | Bias start-up to 2% | 50 us | 24.4 us | ss_cold | extracted | startup | met |
-| Counter bench failures, unknowns after reset | 0 | 0 | Icarus | RTL | logic | met |
+| Model against transistors, worst peak error | 3% | 1.02% | ff_cold | model | model | met |
+| Lost low counts at 500 kHz, Poisson (stretch) | 0 | 509 of 938 | tt | model | model_rate | not met (pile-up) |
+| Logic bench failures (counters and sequencer in Icarus, and around the model in d_cosim) | 0 | 0 | tt | RTL | logic | met |
+| Unknown outputs after reset | 0 | 0 | Icarus | RTL | logic | met |
+| Setup slack, slow and fast, 5% derate | 0 ns | 33.54 ns | slow | routed | flow | met |
+| Hold slack, slow and fast, 5% derate | 0 ns | 0.123 ns | fast | routed | flow | met |
+| Derate in the flow's timing | 5% | 5% | | routed | flow | met |
+| Detailed-routing violations | 0 | 0 | | routed | flow | met |
 | Holder overshoot after -3,000 e (own row) | 10% | 5.65% | ss_cold | extracted | overshoot | met |
 | Second of two code-15 strobes 1.7 ms apart (own row) | 0.99 to 1.01 | 0.9986 | ss_hot | extracted | injector | met |
 | Reset Isat, every mismatch sample (own row) | 1.29 nA | 1.316 nA | ss_cold, 30 samples | extracted | reset | met |
@@ -76,12 +84,15 @@ ff_cold unless the row names fewer.
 | Preamplifier ENC alone (`ophwin_preamp.toml`) | 220 e | 176.5 e | ff_cold | extracted | noise (preamp_enc.sp) | met |
 | Shaper ripple shift alone (`ophwin_shaper.toml`) | 200 e | 162 e | ff_cold | extracted | ripple (shaper_ripple.sp) | met |
 | Injector INL alone (`ophwin_injector.toml`) | 120 e | 2.4 e | ss_hot | extracted | injector (injector_inl.sp) | met |
-| Model agreement, model rate, flow slack and routing | | | | | | not built |
 
 The three drawn blocks are DRC-clean (Magic's full deck in their scripts and signoff's
 DRC) and LVS-matched in their own configurations, which end in SIGNOFF PASS, as does
-the crossings configuration. The channel ends in SIGNOFF OPEN: the unbuilt model and
-flow rows are on the pending list.
+the crossings configuration. The channel ends in SIGNOFF PASS as well, with its three
+planted faults caught (the bias core's resistor by the power row, the sequencer's
+strobe period by the logic bench, and the preamplifier's bias output by the model row).
+The injector's planted layout fault is caught by LVS in its own configuration. The
+stretch row at 500 kHz is printed and gates nothing. The datasheet gives every row at
+every corner and the model's parameters.
 
 Other figures that the same run prints (channel, extracted as above, unless named):
 
@@ -123,13 +134,13 @@ extracted cells. The stability bench also prints the closed-loop bandwidth that 
 from the loop gain, and the rise, overshoot and ringing of the preamplifier, stage 1 and
 shaper outputs after a 9,000 e charge.
 
-That CI run took 48.5 CPU-minutes (user plus sys: 2,853 s and 56 s) and 11.2 minutes on
-8 cores. CI may take 20 times the CPU time of `make count` at tt on the same machine. In
-the same session `make count` took 189 s of CPU before the CI run and 284 s after it (in
-the run's clone), so CI took 15.4 times the lower figure. The stability bench's hold
-sweep and the linearity bench's pulse spacing were made cheaper for this (design notes,
-CI over its CPU budget). Runs outside CI, on the channel as above (`make train` on
-commit e01460d, whose circuits are those of f5c42d0):
+That CI run took 58.6 CPU-minutes (user plus sys: 3,434 s and 81 s) and 12.2 minutes on
+8 cores. CI may take 20 times the CPU time of `make count` at tt on the same machine.
+`make count` took 209 s of CPU in that run's clone right after it, so CI took 16.8
+times that. The flow runs on two threads, and CI runs with one BLAS thread, because
+more threads only added CPU time there (design notes, CI over its CPU budget). Runs
+outside CI, on the channel as above (`make train` on commit e01460d, whose circuits are
+those of f5c42d0):
 
 | Run | Figure | tt | ss_hot |
 |---|---|---|---|
@@ -139,8 +150,25 @@ commit e01460d, whose circuits are those of f5c42d0):
 
 The train's target is 100 e at every recorded pulse, which the present holder misses
 at pulses 50 and 199 (`holder_rate` in the pending list). The crossings of the
-specification's ranges are in `doc/crossings.rst`, and the leakage each corner carries
-comes from `make leakage` (not rerun on the extracted channel).
+specification's ranges are in `doc/crossings.rst`. The other records outside CI, on the
+channel as above or on the model where named:
+
+| Run | Commit | Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| `make leakage` | 48af0cd | leakage at a 5% gain loss (nA) | 1.89 | 1.60 | 1.48 | 2.35 |
+| `make leakage-step` | 37afb76 | baseline 5 us after a 0 to 1 nA step (e) | +7,833 | | +9,691 | |
+| `make leakage-step` | 37afb76 | last pulse read more than 500 e off, after the step (us) | 95 | | 95 | |
+| `make holder-trip` | code of 582b2b1 | detector trip less rest, mean / sigma / worst of 30 (mV) | 15.7 / 2.9 / 9.6 | | 14.4 / 3.1 / 7.6 | |
+| `make holder-overload` | code of 582b2b1 | recovery within 100 e after 500 us held high (us) | 786 | | 400 | |
+| `make scurve` | code of 582b2b1 | model: gain (uV/e), offset (mV), noise (e) from the erfc fits | 40.28, 0.08, 174.5 | | | |
+| `make rate` | code of 582b2b1 | model: paralysable dead time (us), rate at 10% loss (kHz) | 1.52, 69 | | | |
+| `make model-speed` | code of 582b2b1 | CPU of the count bench over that of the model on its 20 pulses | 897 | | | |
+
+No run failed. The first S-curve runs stopped on their own coverage check (code 1's
+scan reached only 2.6 sigma beyond its 50% point) until the scan span was widened and
+windows that open with the discriminator high were counted as fired. The holder-trip
+bench draws its samples with seed 1. The holder-overload bench shows that the strong
+pull-down's floor does not stop the hold node (`holder_review` in the pending list).
 
 ## Tools and set-up
 
