@@ -128,7 +128,7 @@ Clock                                       20 MHz
 Results
 -------
 
-The figures below come from the clean-clone CI run on commit @COMMIT@ (``signoff run``
+The figures below come from the clean-clone CI run on commit 935f18e (``signoff run``
 on every configuration), unless a row names another run. "Extracted" means that the
 preamplifier, the shaper and the injector are their reduced extractions (wiring
 capacitance, fingers and resistor segments merged) and the bias block and the

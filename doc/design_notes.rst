@@ -641,12 +641,13 @@ CI over its CPU budget
    sample's time goes mostly into its operating point and the discriminators'
    transitions, so that bench is unchanged.
 
-   The model, flow and logic benches added about 580 s. Two changes took back wasted
+   The model, flow and logic benches came next, and two changes took back wasted
    time. OpenBLAS's idle threads tripled the CPU time of the tests (55 s against 16 s
    with one thread), so CI runs with one BLAS thread. The flow took 267 s of CPU on
    eight threads and 185 s on two, for 134 and 152 s of wall time, so it runs on two
-   unless NUM_CORES is given. The CI run on 935f18e then took 3,515 s, 16.8 times
-   the 209 s of ``make count`` in its clone.
+   unless NUM_CORES is given. The CI run on 935f18e then took 3,515 s of CPU, against
+   3,179 s on 48af0cd without those benches, and 16.8 times the 209 s of ``make count``
+   in its clone.
 
 Logic
 -----
