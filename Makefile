@@ -1,10 +1,11 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/ophwin.toml
 BLOCKS  := signoff/ophwin_preamp.toml signoff/ophwin_shaper.toml signoff/ophwin_injector.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 VVP     := build/rtl/ophwin_counters.vvp build/rtl/ophwin_logic.vvp
 
-.PHONY: all rtl count leakage leakage-step train bench-% test signoff blocks crossings clean layout reduced layout-png flow logic-png
+.PHONY: all rtl count leakage leakage-step train-500k train bench-% test signoff blocks crossings clean layout reduced layout-png flow logic-png
 
 all: rtl
 
@@ -57,6 +58,10 @@ holder-overload: reduced
 	$(SIGNOFF) sim benches/records.toml holder_overload --corner tt -j 1 --out build/holder_overload/tt
 	$(SIGNOFF) sim benches/records.toml holder_overload --corner ss_cold -j 1 --out build/holder_overload/ss_cold
 
+# 1 ms of 9,000 e at 500 kHz at ss_cold, where the reset's Isat is lowest, outside CI
+train-500k: reduced
+	$(SIGNOFF) sim benches/records.toml train_500k --corner ss_cold -j 1 --out build/train_500k
+
 # 1 ms pulse train at 200 kHz, outside CI; one run folder per corner
 train: rtl reduced
 	$(SIGNOFF) sim benches/records.toml train --corner tt -j 1 --out build/train/tt
@@ -68,8 +73,9 @@ bench-%: rtl reduced model
 test: rtl
 	python3 -m pytest -q tests
 
+# every configuration in signoff/, as CI runs it
 signoff: rtl reduced model
-	status=0; for config in $(CONFIG) $(BLOCKS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # each drawn block's own row at one corner
 blocks: reduced
