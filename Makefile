@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 VVP     := build/rtl/ophwin_counters.vvp build/rtl/ophwin_logic.vvp
 
-.PHONY: all rtl count leakage leakage-step train-500k train bench-% test signoff blocks crossings clean layout reduced layout-png flow logic-png
+.PHONY: all rtl bring-up count leakage leakage-step train-500k train bench-% test signoff blocks crossings clean layout reduced layout-png flow logic-png
 
 all: rtl
 
@@ -76,6 +76,15 @@ test: rtl
 # every configuration in signoff/, as CI runs it
 signoff: rtl reduced model
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+# bring-up decks of the blocks on their schematics, at one corner, outside CI
+BRING_UP := misc:bias_currents misc:discriminator_static misc:discriminator_pulse \
+            misc:injector_ramp_bias preamp:step shaper:ac
+
+bring-up:
+	for item in $(BRING_UP); do config=$${item%%:*}; bench=$${item#*:}; \
+	    $(SIGNOFF) sim benches/blocks/$$config.toml $$bench --corner $(CORNER) -j 1 \
+	        --out build/bring-up/$$bench || exit 1; done
 
 # each drawn block's own row at one corner
 blocks: reduced
