@@ -98,7 +98,9 @@ XMOUT_MF1 SOURCE_MF SUMMF VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16
 XMOUT_MF2 SOURCE_MF SUMMF VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCAS_MF IB_MF CASCODE SOURCE_MF VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ladder current, 22 units of the sum for 10 uA
+* ladder current, 20.5 units of the sum for 9.3 uA
+* With 22 units (10 uA) the extracted injector gave 802 e a step at tt, because its
+* wiring adds to the 10 fF. The half unit is two units in series.
 * The ladder step is this current times a res_high_po unit, so a current that goes as a
 * temperature-flat voltage over res_high_po keeps the injector's step flat over
 * temperature and the resistor corner.
@@ -122,8 +124,8 @@ XMOUT_INJ17 SOURCE_INJ SUMMF VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1
 XMOUT_INJ18 SOURCE_INJ SUMMF VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMOUT_INJ19 SOURCE_INJ SUMMF VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMOUT_INJ20 SOURCE_INJ SUMMF VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMOUT_INJ21 SOURCE_INJ SUMMF VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMOUT_INJ22 SOURCE_INJ SUMMF VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOUT_INJ21 SOURCE_INJ SUMMF HALF_INJ VSSA sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOUT_INJ22 HALF_INJ SUMMF VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCAS_INJ IB_INJ CASCODE SOURCE_INJ VSSA sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 .ends ophwin_bias
