@@ -53,9 +53,9 @@ module ophwin_channel_model(in, strobe, code3, code2, code1, code0, vthl, vthh, 
     parameter real tau_disc = 20e-9 from (0:inf);
 
     // injector
-    parameter real qstep = 802 from [0:inf);
+    parameter real qstep = 752 from [0:inf);
     parameter real vstep = 0.012 from (0:inf);
-    parameter real ramp = 270 from (0:inf);
+    parameter real ramp = 253 from (0:inf);
     parameter real tau_switch = 10e-9 from (0:inf);
 
     real ut, iin, ireset, ifilt, iclamp, isum, rsum, imh, vout;
