@@ -433,3 +433,67 @@ cases by hand and ran no simulation.
      - Notes and comments brought in line with the netlist; README and pending from the
        CI run.
      - This revision's CI run.
+
+Review of the drawn channel
+---------------------------
+
+The channel with its preamplifier, shaper and injector drawn was reviewed on a clean
+clone of commit 1f1ab60, by rerunning CI and reading its netlists, layouts and count
+waveforms. Four findings came back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 29 29
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - major
+     - ``make count`` on a fresh clone stopped at once, because the reduced extraction
+       of the preamplifier did not exist. CI never noticed, because ``.ci/run`` built
+       the layouts and their reductions by hand before ``signoff run``.
+     - Every target that simulates depends on the reduced extractions it reads, which
+       are file rules on each cell's GDS, configuration and ``ophwin/reduce.py``. CI
+       runs ``make signoff``, which builds the counters, the model and the layouts and
+       then runs every configuration in ``signoff/``.
+     - ``make count`` on a fresh clone of 7ca8b54 with no build folder: 20 low and 10
+       high counts (240 s of CPU with the layouts). CI through ``make signoff``.
+   * - D2
+     - major
+     - reset_isat holds on signoff's draw (worst of 30 at ss_cold 1.316 nA) but not on
+       seed 2 (1.2207 nA). Over three draws the sigma is 5.2 to 6.4% of the level, so
+       the level less 3 sigma is 1.18 to 1.25 nA against the 1.29 nA the reset must
+       carry.
+     - Not fixed yet. A group run points at the input replica's device XREPIN (about
+       half the variance), not at the bias block's copies. A larger replica needs the
+       drawn preamplifier redrawn, and raising Isat by the 9% that the worst draw needs
+       costs about 5 e of ENC at tt by estimate, over the 180 e target.
+     - reset bench at ss_cold with ``--seed 2`` and ``--seed 3`` on 9391f93, and
+       ``--schematic`` runs with XREPIN scaled (``reset_isat_draws`` in the pending
+       list).
+   * - D3
+     - minor
+     - The extracted injector gave 802 e a step at tt, 7% over 750 e, because its
+       wiring adds to the 10 fF.
+     - The ladder current is 20.5 units of the bias sum (9.3 uA) in place of 22, the
+       half unit being two units in series. The plate's return current follows the
+       ladder current, so the return time stays as it was.
+     - injector bench at every corner on 9391f93: 751.6 e at tt (0.2% over 750 e),
+       925.7 at ss_hot, 901.9 at ss_cold and 609.4 at ff_cold; INL at most 2.44 e and
+       the repeat ratio at least 0.998. The datasheet gives the step and its
+       temperature coefficient at each corner.
+   * - D4
+     - minor
+     - benches/blocks/ held 17 bring-up decks that neither CI nor a make target ran,
+       and some no longer matched the cells (shaper_op named devices that had been
+       split).
+     - Six decks that still characterise a block where no channel bench does (bias
+       currents and compliance, the discriminator's gain, hysteresis, offset and delay,
+       the plate return time, the preamplifier's step and pole-zero charge, the shaper
+       stages' small-signal transfer) run from ``make bring-up``. The eleven that
+       channel or block benches replaced are removed.
+     - ``make bring-up`` at tt on 4e63ad1: all six run and print their figures
+       (20 s of CPU).
