@@ -2,11 +2,11 @@
 
 .subckt ophwin_injector CODE3 CODE2 CODE1 CODE0 STROBE OUT VCAL IB VDDA VSSA
 
-* ladder current, 10 uA, L=4 for the 1.4 V of VSD difference
+* ladder current, 9.3 uA, L=4 for the 1.4 V of VSD difference
 XMBIAS IB IB VDDA VDDA sky130_fd_pr__pfet_01v8 W=40 L=4 nf=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMLADDER VCAL IB VDDA VDDA sky130_fd_pr__pfet_01v8 W=40 L=4 nf=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* ladder, 15 steps of 1.2 kohm (12 mV at 10 uA), tap 0 is VSSA
+* ladder, 15 steps of 1.2 kohm (11.2 mV at 9.3 uA), tap 0 is VSSA
 * Every step is the same resistor with its head on the upper end, so the heads add to every step alike.
 * w=2.85 is a width that Magic's res_high_po generator draws, and l=9.3 keeps the 1.2 kohm.
 XR1 T1 VSSA VSSA sky130_fd_pr__res_high_po w=2.85 l=9.3
@@ -84,10 +84,10 @@ XCINJ OUT PLATE sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 * plate hold capacitor, 1 pF
 XCHOLD PLATE VSSA sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
-* return current, 10 uA / 50 / 25 / 45
+* return current, 9.3 uA / 50 / 25 / 45
 * Each ratio sets parallel units against the same units in series, so one stage has one L and the
 * weak-inversion Vt shift with L does not enter. The stacks run about 1.5x above the nominal ratio,
-* 0.27 nA at typical, which returns 180 mV in 0.7 ms and shows 2.7 pA at OUT.
+* 0.25 nA at typical, which returns code 15's 168 mV in 0.67 ms and shows 2.5 pA at OUT.
 XMRET1_0 STACK1_0 IB VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRET1_1 STACK1_1 IB STACK1_0 VDDA sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRET1_2 STACK1_2 IB STACK1_1 VDDA sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

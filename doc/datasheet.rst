@@ -45,7 +45,7 @@ discriminators through two-flop synchronisers and edge detectors on the 20 MHz c
 saturate at 65,535.
 
 The injector puts C x V on a 10 fF MIM capacitor into the input. V is a tap of a
-16-tap res_high_po ladder fed with 10 uA (12 mV and about 750 e a step), chosen by
+16-tap res_high_po ladder fed with 9.3 uA (11.2 mV and 750 e a step at typical), chosen by
 CODE[3:0]. A rising STROBE connects the plate to the tap, and after the falling edge a
 weak constant current returns the plate to tap 0 over up to 1.7 ms, so the return adds
 only about -35 e. The ladder's top tap is brought out as VCAL, so that the tester can
@@ -128,7 +128,7 @@ Clock                                       20 MHz
 Results
 -------
 
-The figures below come from the clean-clone CI run on commit 935f18e (``signoff run``
+The figures below come from the clean-clone CI run on commit 2e4255c (``signoff run``
 on every configuration), unless a row names another run. "Extracted" means that the
 preamplifier, the shaper and the injector are their reduced extractions (wiring
 capacitance, fingers and resistor segments merged) and the bias block and the
@@ -210,16 +210,16 @@ Channel
    * - Injector, deviation from its best line (e)
      - 120
      - 0.30
-     - 2.40
+     - 2.44
      - 0.07
      - 0.10
      - extracted
      - injector
    * - Second of two code-15 strobes 1.7 ms apart, over the first
      - 0.99 to 1.01
-     - 0.99999
-     - 0.99856
-     - 0.99969
+     - 0.99998
+     - 0.99802
+     - 0.99954
      - 1.0000
      - extracted
      - injector
@@ -269,9 +269,9 @@ Rows at one corner or with mismatch:
 ==============================================  ========  ==========  ==================  ==========  ==================
 Figure                                          Limit     Value       Corner              View        Bench
 ==============================================  ========  ==========  ==================  ==========  ==================
-Analog power, VDDP and VDDA, idle               1.3 mW    1.039 mW    tt                  extracted   power
+Analog power, VDDP and VDDA, idle               1.3 mW    1.037 mW    tt                  extracted   power
 Low threshold dispersion, sigma of 30 samples   100 e     68.8 e      tt                  extracted   dispersion
-High threshold dispersion, sigma of 30 samples  100 e     55.1 e      tt                  extracted   dispersion
+High threshold dispersion, sigma of 30 samples  100 e     55.2 e      tt                  extracted   dispersion
 Reset Isat, worst of 30 samples                 1.29 nA   1.316 nA    ss_cold             extracted   reset
 Counts with 100 pA of leakage, low / high       20 / 10   20 / 10     tt                  extracted   count_leakage_100p
 Counts with 500 pA of leakage, low / high       20 / 10   20 / 10     tt                  extracted   count_leakage_500p
@@ -330,7 +330,7 @@ transient, so every noise figure here comes from ``.noise`` through the shaper.
    :width: 600
 
 The injector's charge per code and its deviation from the best line (injector bench,
-extracted). The step changes by up to 24% with the corner, see the tester's procedure.
+extracted). The step changes by up to 23% with the corner, see the tester's procedure.
 
 Layout
 ------
@@ -386,7 +386,7 @@ Holder device slope (mV)                   164     195     181      136
 Restore current, largest (nA)              6.36    4.85    10.6     6.00
 Discriminator offset (mV)                  -0.14   -0.14   -0.21    -0.14
 Discriminator hysteresis (mV)              0.89    1.00    0.78     0.85
-Injector step (e)                          802.0   990.5   962.3    647.9
+Injector step (e)                          751.6   925.6   901.9    609.4
 Gain at the strip, model (uV/e)            40.30   35.74   35.60    45.58
 Gain at the strip, transistors (uV/e)      40.37   35.94   35.66    45.50
 Worst peak error (%)                       0.395   0.640   0.431    1.021
@@ -405,8 +405,9 @@ Scans on the model
 ~~~~~~~~~~~~~~~~~~
 
 Records too long for transistors run on the model at tt, with its parameters from the
-same block runs (``make scurve``, ``make rate`` and ``make model-speed``, run on the code
-of commit 582b2b1).
+same block runs (``make scurve`` on commit 9391f93, ``make rate`` and
+``make model-speed`` on the code of commit 582b2b1, whose circuits differ from it only
+in the injector's step).
 
 .. image:: scurve.png
    :width: 600
@@ -419,8 +420,8 @@ code's 50% point. The erfc fits give:
 Figure                      Model scan     Elsewhere
 ==========================  =============  ======================
 Gain (uV/e)                 40.28          40.3 (noise bench)
-Offset above VBL (mV)       0.08           0.10 (model bench)
-Noise (e rms)               174.5          175.6 (noise bench)
+Offset above VBL (mV)       0.09           0.10 (model bench)
+Noise (e rms)               174.4          175.6 (noise bench)
 Peaking time (us)           0.839          0.89 (noise bench)
 ==========================  =============  ======================
 
@@ -441,10 +442,13 @@ counted. Poisson arrivals fit a paralysable dead time of 1.52 us (4.4% rms, agai
 only 40 e above the 9,000 e pulse.
 
 At ss_cold the reset's Isat (1.47 nA) is under the 1.72 nA of 1 nA of leakage and
-9,000 e at 500 kHz. On the model the preamplifier then sits on its output limit, and
-the pulses come through about 20% smaller, but the model's limit is a soft clamp that
-has not been compared with transistors there. Which of the two the transistor channel
-does is open (``isat_500khz`` in the pending list).
+9,000 e at 500 kHz. On transistors (``make train-500k`` on commit 7ca8b54, extracted, a
+periodic train for 1 ms) the low discriminator fires only 33 times in the first 200
+pulses and not once in the last 200. The output's swing falls from 6,293 e over the
+first pulses (40 to 50 us) to 2,386 e over the last, as the reset saturates. The bench
+does not separate pile-up from the reset's share in the first 200. The model keeps counting every
+pulse there, with pulses about 20% smaller on its soft output clamp, so it is
+optimistic at that corner and rate (``isat_500khz`` in the pending list).
 
 The model runs the count bench's 130 us of 20 pulses in 0.286 s of CPU, against
 256.9 s for the transistor channel with its counters in the same target, 897 times
@@ -464,13 +468,13 @@ process through the CTAT share of its ladder current:
 ==============================  ======  ======  =======  =======
 Injector figure                 tt      ss_hot  ss_cold  ff_cold
 ==============================  ======  ======  =======  =======
-Charge per code step (e)        802     991     962      648
-Step from 0 to 70 C (ppm/C)     429     413     413      501
-Charge after a falling STROBE   -35     -31     -32      -40
+Charge per code step (e)        752     926     902      609
+Step from 0 to 70 C (ppm/C)     376     371     371      435
+Charge after a falling STROBE   -33     -29     -30      -38
 in the next 2 us (e)
 ==============================  ======  ======  =======  =======
 
-The step's spread over the corners is -19% to +24% of typical, so an uncalibrated
+The step's spread over the corners is -19% to +23% of typical, so an uncalibrated
 injector gain can be off by that much. VCAL is the ladder's top tap, 15 steps above
 VSSA. Measuring it removes the ladder's share of the spread, and the MIM capacitor's
 corner remains. Over 0 to 70 C the step moves by about 3%.
@@ -489,7 +493,7 @@ A scan of codes 1 to 15 with 61 threshold steps and 100 strobes a point, as in t
 model scan above, takes 15 x 61 x 100 x 1.7 ms = 156 s. The noise at typical is about
 7 mV at the output, so steps of 1 mV and a span of 4 sigma on each side are enough for
 the fit. Each code's 50% point lies at VBL plus the code's charge times the gain, and
-the step between codes is about 32 mV at typical.
+the step between codes is about 30 mV at typical.
 
 Leakage
 -------

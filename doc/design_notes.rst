@@ -736,3 +736,28 @@ Overload by a DC input
    forces the output to 1.2 V through a switch for 500 us. The first reading right
    after the switch opened was a -96 mV spike of the switch, so the bench reads the
    output's average 10 to 20 us after the release.
+
+Review of the drawn channel
+---------------------------
+
+Injector step on the extracted injector
+   With 22 units of the bias sum the schematic injector gave 747 e a step at tt and the
+   extracted one 802 e, because the wiring at the capacitor's plates adds to the 10 fF.
+   The ladder current is now 20.5 units (9.3 uA), the half unit two units in series, so
+   it stays one geometry and one bin. The extracted injector gives 751.6 e at tt, and
+   609 to 926 e over the corners (injector bench in the CI run on 2e4255c). The plate's
+   return current is derived from the same current, so the plate's return time and the
+   1.7 ms minimum period do not change.
+
+Reset Isat over other mismatch draws
+   The reset row holds on signoff's own draw but not with ``--seed 2`` (worst 1.2207 nA
+   of 30, sigma 6.4% of the level). To find which devices set the sigma, the reset bench
+   ran at ss_cold on signoff's draw with one group of devices made sixteen times larger
+   (W and L each four times) at a time. The bias block's PTAT copies into IB_MF, its CTAT
+   copy with its master, and the SUMMF mirror changed the sigma by at most 0.1 points
+   (5.15% extracted). On the schematic preamplifier the sigma is 4.05%, and 2.86% with
+   the input replica's device XREPIN enlarged, so XREPIN carries about half the
+   variance. The rest is spread over Mf, the IB_MF pair and the replica's load and
+   sink. Removing all of XREPIN's share would still leave the worst draw's level less
+   3 sigma near 1.30 nA, so the fix needs a larger replica (drawn again) and a smaller
+   share elsewhere, or a higher Isat, whose noise the ENC at tt has little room for.

@@ -39,7 +39,7 @@ lists every open item with its measured value, and CI prints it. The datasheet i
 ## Results
 
 Every figure below comes from one clean-clone CI run (`bash .ci/run` on commit
-935f18e, `signoff run` on every configuration). In the channel's rows the preamplifier,
+2e4255c, `signoff run` on every configuration). In the channel's rows the preamplifier,
 the shaper and the injector are their reduced extractions (wiring capacitance, fingers
 and resistor segments merged) and the bias block and the discriminators are schematics
 ("extracted" below; signoff's own table calls these rows "on the schematic", because two
@@ -58,7 +58,7 @@ ff_cold unless the row names fewer.
 | Low and high counts with 100 pA of leakage (own rows) | 20, 10 | 20, 10 | tt | extracted | count_leakage_100p | met |
 | Low and high counts with 500 pA of leakage (own rows) | 20, 10 | 20, 10 | tt | extracted | count_leakage_500p | met |
 | Low threshold dispersion | 100 e rms | 68.8 e | tt, 30 samples | extracted | dispersion | met |
-| High threshold dispersion | 100 e rms | 55.1 e | tt, 30 samples | extracted | dispersion | met |
+| High threshold dispersion | 100 e rms | 55.2 e | tt, 30 samples | extracted | dispersion | met |
 | Ripple, output movement | 200 e | 167.8 e | ff_cold | extracted | ripple | met |
 | Ripple, counts at 1,500 e | 0 | 0 | every corner | extracted | ripple | met |
 | Injector, deviation from best line | 120 e | 2.4 e | ss_hot | extracted | injector | met |
@@ -75,7 +75,7 @@ ff_cold unless the row names fewer.
 | Derate in the flow's timing | 5% | 5% | | routed | flow | met |
 | Detailed-routing violations | 0 | 0 | | routed | flow | met |
 | Holder overshoot after -3,000 e (own row) | 10% | 5.65% | ss_cold | extracted | overshoot | met |
-| Second of two code-15 strobes 1.7 ms apart (own row) | 0.99 to 1.01 | 0.9986 | ss_hot | extracted | injector | met |
+| Second of two code-15 strobes 1.7 ms apart (own row) | 0.99 to 1.01 | 0.9980 | ss_hot | extracted | injector | met |
 | Reset Isat, every mismatch sample (own row) | 1.29 nA | 1.316 nA | ss_cold, 30 samples | extracted | reset | met |
 | Power-up: baseline within 100 e of VBL (own row) | 1,000 us | 861 us | ss_cold | extracted | powerup | met |
 | Power-up: one count on each discriminator (own rows) | 1, 1 | 1, 1 | tt, ss_cold | extracted | powerup | met |
@@ -116,9 +116,9 @@ Other figures that the same run prints (channel, extracted as above, unless name
 | Preamplifier rise, 10 to 90% (ns), overshoot | 168, 0 | 178, 0 | 183, 0 | 170, 0 |
 | Shaper undershoot after 9,000 e (%), zero crossings | 0.24, 0 | 0.18, 0 | 0.16, 0 | 0.22, 0 |
 | Holder overshoot after -3,000 e (%) | 2.3 | 2.4 | 5.6 | 1.5 |
-| Injector charge per step (e) | 802 | 991 | 962 | 648 |
-| Injector step, 0 to 70 C (ppm/C) | 429 | 413 | 413 | 501 |
-| Charge in the 2 us after a falling strobe (e) | -35 | -31 | -32 | -40 |
+| Injector charge per step (e) | 752 | 926 | 902 | 609 |
+| Injector step, 0 to 70 C (ppm/C) | 376 | 371 | 371 | 435 |
+| Charge in the 2 us after a falling strobe (e) | -33 | -29 | -30 | -38 |
 | Power-up: baseline settled (us) | 500 | | 861 | |
 
 The ENC groups are ngspice's per-device noise summed by block. The extracted
@@ -134,10 +134,11 @@ extracted cells. The stability bench also prints the closed-loop bandwidth that 
 from the loop gain, and the rise, overshoot and ringing of the preamplifier, stage 1 and
 shaper outputs after a 9,000 e charge.
 
-That CI run took 58.6 CPU-minutes (user plus sys: 3,434 s and 81 s) and 12.2 minutes on
+That CI run took 45.8 CPU-minutes (user plus sys: 2,682 s and 64 s) and 9.5 minutes on
 8 cores. CI may take 20 times the CPU time of `make count` at tt on the same machine.
-`make count` took 209 s of CPU in that run's clone right after it, so CI took 16.8
-times that. The flow runs on two threads, and CI runs with one BLAS thread, because
+`make count` took 199 s of CPU in that run's clone right after it, so CI took 13.8
+times that. The run before it, on 935f18e, took 3,515 s against 209 s (16.8 times) on
+the same machine earlier in the day. The flow runs on two threads, and CI runs with one BLAS thread, because
 more threads only added CPU time there (design notes, CI over its CPU budget). Runs
 outside CI, on the channel as above (`make train` on commit e01460d, whose circuits are
 those of f5c42d0):
@@ -160,15 +161,21 @@ channel as above or on the model where named:
 | `make leakage-step` | 37afb76 | last pulse read more than 500 e off, after the step (us) | 95 | | 95 | |
 | `make holder-trip` | code of 582b2b1 | detector trip less rest, mean / sigma / worst of 30 (mV) | 15.7 / 2.9 / 9.6 | | 14.4 / 3.1 / 7.6 | |
 | `make holder-overload` | code of 582b2b1 | recovery within 100 e after 500 us held high (us) | 786 | | 400 | |
-| `make scurve` | code of 582b2b1 | model: gain (uV/e), offset (mV), noise (e) from the erfc fits | 40.28, 0.08, 174.5 | | | |
+| `make scurve` | 9391f93 | model: gain (uV/e), offset (mV), noise (e) from the erfc fits | 40.28, 0.09, 174.4 | | | |
 | `make rate` | code of 582b2b1 | model: paralysable dead time (us), rate at 10% loss (kHz) | 1.52, 69 | | | |
 | `make model-speed` | code of 582b2b1 | CPU of the count bench over that of the model on its 20 pulses | 897 | | | |
+| `make train-500k` | 7ca8b54 | low edges for the first / last 200 of 500 pulses at 500 kHz | | | 33 / 0 | |
+| `make train-500k` | 7ca8b54 | output swing of the first / last pulses (e) | | | 6,293 / 2,386 | |
 
 No run failed. The first S-curve runs stopped on their own coverage check (code 1's
 scan reached only 2.6 sigma beyond its 50% point) until the scan span was widened and
 windows that open with the discriminator high were counted as fired. The holder-trip
 bench draws its samples with seed 1. The holder-overload bench shows that the strong
 pull-down's floor does not stop the hold node (`holder_review` in the pending list).
+At 500 kHz and ss_cold the transistor channel piles up and then stops counting as the
+reset saturates, while the model keeps counting (`isat_500khz`). The S-curve scan was
+rerun after the injector's step was brought to 750 e, and the rest of the scan and rate
+records are from the code of 582b2b1, whose circuits differ only in that step.
 
 ## Tools and set-up
 
@@ -197,13 +204,17 @@ Targets outside CI, each with its results recorded below or in the datasheet:
 | `make scurve` | S-curves through the injector on the model: codes 1 to 15, 61 steps of 1 mV, 100 strobes a point, erfc fits |
 | `make rate` | count-rate sweeps on the model, periodic and Poisson, 10 kHz to 1 MHz, 10 ms frames, dead-time fits |
 | `make model-speed` | the count bench's 20 pulses on the model against the transistor count bench, CPU over CPU |
+| `make train-500k` | 1 ms of 9,000 e pulses at 500 kHz at ss_cold, where the reset's Isat is lowest |
+| `make bring-up` | the blocks' own bring-up decks on their schematics at one corner (below) |
 | `make plots` | the datasheet's plots from a sign-off run's folder (`RUNS=`) and the scan tables |
 
 Other targets: `make bench-NAME CORNER=ss_hot` runs one bench at one corner,
 `make blocks CORNER=ss_hot` the rows of the three drawn blocks, `make model` compiles
 the Verilog-A model, `make flow` runs the logic through the OpenROAD flow into
-`build/flow`, and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs the tests
-and then `signoff run` on every configuration in `signoff/`: the channel
+`build/flow`, and `make signoff` builds the counters, the model, the layouts and their
+reductions and then runs `signoff run` on every configuration in `signoff/`. CI
+(`.ci/run`) runs `make test` and `make signoff`, so it builds through the same targets
+as a user. The configurations are the channel
 (`ophwin.toml`), the crossings kept as rows (`ophwin_crossings.toml`) and the
 preamplifier, shaper and injector on their own rows (`ophwin_preamp.toml`,
 `ophwin_shaper.toml`, `ophwin_injector.toml`). The channel's benches are listed once,
@@ -220,6 +231,18 @@ with the CR-(RC)^2 weighting done in Python. The shaper's ripple bench
 (20 times that charge, the ratio of Cpz to Cf) into the summing node behind Cpz and
 Mpz's conductance, with the discriminators as its load. The injector's bench
 (`benches/injector_inl.sp`) strobes each code once into a held input.
+
+The bring-up decks in `benches/blocks/` run on the blocks' schematics
+(`make bring-up CORNER=tt`, about 20 s of CPU) and print:
+
+| Deck | Block | Figures |
+|---|---|---|
+| `bias_currents` | bias | each output current, the compliance from 0.4 V to the rail, the supply sensitivity |
+| `discriminator_static` | discriminator | threshold-stage gain, trip levels, hysteresis at the input and at the comparator, offset, supply current |
+| `discriminator_pulse` | discriminator | delay for a pulse 1 mV and 20 mV over the threshold, one clean edge pair at 9,540 e |
+| `injector_ramp_bias` | injector with the bias | plate return time and slope, return current, two code-15 strobes at the shortest period |
+| `step` | preamplifier | output step per electron and the pole-zero charge ratio and tail, 1,000 to 12,000 e |
+| `ac` | shaper | each stage's small-signal transfer against its ideal pole |
 
 ## Layout of the repository
 
