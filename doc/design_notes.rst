@@ -753,9 +753,10 @@ Reset Isat over other mismatch draws
    The reset row holds on signoff's own draw but not with ``--seed 2`` (worst 1.2207 nA
    of 30, sigma 6.4% of the level). To find which devices set the sigma, the reset bench
    ran at ss_cold on signoff's draw with one group of devices made sixteen times larger
-   (W and L each four times) at a time. The bias block's PTAT copies into IB_MF, its CTAT
-   copy with its master, and the SUMMF mirror changed the sigma by at most 0.1 points
-   (5.15% extracted). On the schematic preamplifier the sigma is 4.05%, and 2.86% with
+   (W and L each four times) at a time. With the bias block's PTAT copies into IB_MF so
+   enlarged the sigma read 5.47% of the level, and with its CTAT copy and master 5.03%,
+   against 5.15% (extracted). The SUMMF mirror at 32 um of W has no model bin, so that
+   group did not run. On the schematic preamplifier the sigma is 4.05%, and 2.86% with
    the input replica's device XREPIN enlarged, so XREPIN carries about half the
    variance. The rest is spread over Mf, the IB_MF pair and the replica's load and
    sink. Removing all of XREPIN's share would still leave the worst draw's level less

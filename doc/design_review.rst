@@ -467,8 +467,8 @@ waveforms. Four findings came back.
        seed 2 (1.2207 nA). Over three draws the sigma is 5.2 to 6.4% of the level, so
        the level less 3 sigma is 1.18 to 1.25 nA against the 1.29 nA the reset must
        carry.
-     - Not fixed yet. A group run points at the input replica's device XREPIN (about
-       half the variance), not at the bias block's copies. A larger replica needs the
+     - Not fixed yet. Group runs point at the input replica's device XREPIN (about
+       half the variance on the schematic), not at the bias block's copies. A larger replica needs the
        drawn preamplifier redrawn, and raising Isat by the 9% that the worst draw needs
        costs about 5 e of ENC at tt by estimate, over the 180 e target.
      - reset bench at ss_cold with ``--seed 2`` and ``--seed 3`` on 9391f93, and
