@@ -31,8 +31,9 @@ ngspice by d_cosim on Icarus and taken through the stock OpenROAD flow on
 sky130_fd_sc_hd. A Verilog-A model of the channel (`model/`, compiled with OpenVAF)
 takes its parameters from block runs at each corner and carries the long records.
 Every row of the specification is met at every corner, except the stretch row on lost
-counts at 500 kHz. The 1 ms pulse train still moves the baseline by more than the
-100 e target after 50 pulses (`holder_rate` in `signoff/pending`). `signoff/pending`
+counts at 500 kHz. The reset's Isat row holds on signoff's own mismatch draw but not
+on two others (`reset_isat_draws`), and the 1 ms pulse train still moves the baseline
+by more than the 100 e target after 50 pulses (`holder_rate` in `signoff/pending`). `signoff/pending`
 lists every open item with its measured value, and CI prints it. The datasheet is
 [doc/datasheet.rst](doc/datasheet.rst).
 
