@@ -94,8 +94,16 @@ XMMFS7 SUMMFS SUMMF VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.
 XMMFS8 SUMMFS SUMMF VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMMFS9 SUMMFS SUMMF VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMMFS10 SUMMFS SUMMF VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* IB_MF output, 2.2 units of the sum: the fifth of a unit is five units in series
+* With 2 units the worst of 30 mismatch samples at ss_cold read 1.22 nA on one draw,
+* under the 1.29 nA the reset must carry; the 10% more costs about 4 e of ENC at tt.
 XMOUT_MF1 SOURCE_MF SUMMF VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMOUT_MF2 SOURCE_MF SUMMF VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOUT_MF3A SOURCE_MF SUMMF MF3_1 VSSA sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOUT_MF3B MF3_1 SUMMF MF3_2 VSSA sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOUT_MF3C MF3_2 SUMMF MF3_3 VSSA sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOUT_MF3D MF3_3 SUMMF MF3_4 VSSA sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOUT_MF3E MF3_4 SUMMF VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCAS_MF IB_MF CASCODE SOURCE_MF VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ladder current, 20.5 units of the sum for 9.3 uA
