@@ -87,17 +87,16 @@ def check_log(text, name):
         raise SimulationError(f"{name}: ngspice reported '{found.group(0).strip()}'")
 
 
-def run_ngspice(folder, name, deck, columns, stop=None):
-    """Writes NAME.sp in folder, runs it, and returns its NAME.txt table.
+def run_batch(folder, name, deck, output_path):
+    """Writes NAME.sp in folder, runs ngspice on it and returns its log.
 
-    The run fails on a non-zero exit, a failure message in the log, a missing or garbled
-    table, or a transient that ended before stop.
+    A stale output file is removed first, and a non-zero exit or a failure message in the
+    log raises.
     """
     deck_path = os.path.join(folder, name + ".sp")
     log_path = os.path.join(folder, name + ".log")
-    data_path = os.path.join(folder, name + ".txt")
-    if os.path.exists(data_path):
-        os.remove(data_path)
+    if os.path.exists(output_path):
+        os.remove(output_path)
     with open(deck_path, "w") as handle:
         handle.write(deck)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
@@ -110,6 +109,17 @@ def run_ngspice(folder, name, deck, columns, stop=None):
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
     check_log(text, name)
+    return text
+
+
+def run_ngspice(folder, name, deck, columns, stop=None):
+    """Writes NAME.sp in folder, runs it, and returns its NAME.txt table.
+
+    The run fails on a non-zero exit, a failure message in the log, a missing or garbled
+    table, or a transient that ended before stop.
+    """
+    data_path = os.path.join(folder, name + ".txt")
+    text = run_batch(folder, name, deck, data_path)
     table = measure.read_table(data_path, ["time"] + list(columns))
     if stop is not None and table["time"][-1] < stop * (1 - 1e-6):
         raise SimulationError(f"{name}: the transient stopped at {table['time'][-1]:.4g} s")

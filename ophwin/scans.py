@@ -9,7 +9,6 @@ import csv
 import os
 import re
 import resource
-import subprocess
 import sys
 
 import numpy as np
@@ -142,25 +141,10 @@ def simulate(folder, name, deck, columns, stop):
     The CPU counts every child reaped meanwhile, so it holds only when runs do not overlap.
     """
     os.makedirs(folder, exist_ok=True)
-    deck_path = os.path.join(folder, name + ".sp")
-    log_path = os.path.join(folder, name + ".log")
     raw_path = os.path.join(folder, name + ".raw")
-    if os.path.exists(raw_path):
-        os.remove(raw_path)
-    with open(deck_path, "w") as handle:
-        handle.write(deck)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(bench.SPICEINIT)
-    with open(log_path, "w") as log:
-        before = children_cpu()
-        result = subprocess.run(["ngspice", "-b", deck_path], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-        cpu = children_cpu() - before
-    with open(log_path) as handle:
-        text = handle.read()
-    if result.returncode != 0:
-        raise ScanError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
-    bench.check_log(text, name)
+    before = children_cpu()
+    bench.run_batch(folder, name, deck, raw_path)
+    cpu = children_cpu() - before
     table = read_raw(raw_path, columns)
     if table["time"][-1] < stop * (1 - 1e-6):
         raise ScanError(f"{name}: the transient stopped at {table['time'][-1]:.4g} s")
