@@ -4,7 +4,7 @@ ophwin photon-counting channel
 ophwin is one readout channel of an edge-on silicon-strip X-ray imager for dual-energy
 mammography and angiography. It counts photons in an energy window around the iodine
 K-edge at 33.17 keV, which is 9,040 e at 3.67 eV a pair. The channel takes the charge of
-a 3 pF strip with up to 1 nA of leakage, shapes it to 0.8 us peaking with 176 e rms of
+a 3 pF strip with up to 1 nA of leakage, shapes it to 0.8 us peaking with 179 e rms of
 noise at typical, and counts it above a low and a high threshold in two 16-bit counters.
 A charge injector and a test-mode sequencer let a production tester scan the thresholds
 and read gain, noise and offset from the S-curves. Every analog device is a SKY130 1.8 V
@@ -128,7 +128,7 @@ Clock                                       20 MHz
 Results
 -------
 
-The figures below come from the clean-clone CI run on commit 2e4255c (``signoff run``
+The figures below come from the clean-clone CI run on commit 225a8c1 (``signoff run``
 on every configuration), unless a row names another run. "Extracted" means that the
 preamplifier, the shaper and the injector are their reduced extractions (wiring
 capacitance, fingers and resistor segments merged) and the bias block and the
@@ -153,10 +153,10 @@ Channel
      - Bench
    * - ENC, 3 pF and 1 nA (e rms)
      - 220
-     - 175.6
-     - 185.9
-     - 170.8
-     - 167.9
+     - 179.4
+     - 190.5
+     - 174.8
+     - 171.2
      - extracted
      - noise
    * - Gain at the peak (uV/e)
@@ -177,10 +177,10 @@ Channel
      - noise
    * - Linearity, 1,000 to 12,000 e (% of 12,000 e)
      - 2
-     - 0.146
-     - 0.115
-     - 0.139
-     - 0.154
+     - 0.150
+     - 0.119
+     - 0.143
+     - 0.156
      - extracted
      - linearity
    * - Low / high counts, 20 pulses of 8,450 and 9,540 e at 200 kHz
@@ -194,9 +194,9 @@ Channel
    * - Ripple, output movement (e)
      - 200
      - 144.1
-     - 121.9
-     - 124.9
-     - 167.8
+     - 122.2
+     - 125.2
+     - 167.7
      - extracted
      - ripple
    * - Ripple, counts at a 1,500 e threshold
@@ -225,10 +225,10 @@ Channel
      - injector
    * - Preamplifier phase margin (deg)
      - 60
-     - 108.5
+     - 108.4
      - 106.1
-     - 103.6
-     - 109.6
+     - 104.0
+     - 109.4
      - extracted
      - stability
    * - Shaper and holder phase margin, worst loop (deg)
@@ -241,26 +241,26 @@ Channel
      - stability
    * - Bias start-up to 2% (us)
      - 50
-     - 13.0
-     - 12.4
-     - 24.4
-     - 12.6
+     - 13.3
+     - 12.7
+     - 24.6
+     - 12.8
      - extracted
      - startup
    * - Holder overshoot after -3,000 e (%)
      - 10
-     - 2.34
-     - 2.38
-     - 5.65
+     - 2.33
+     - 2.37
+     - 5.64
      - 1.54
      - extracted
      - overshoot
    * - Model against transistors, worst peak error (%)
      - 3
-     - 0.395
-     - 0.640
-     - 0.431
-     - 1.021
+     - 0.520
+     - 0.515
+     - 0.592
+     - 1.147
      - model
      - model
 
@@ -270,19 +270,19 @@ Rows at one corner or with mismatch:
 Figure                                          Limit     Value       Corner              View        Bench
 ==============================================  ========  ==========  ==================  ==========  ==================
 Analog power, VDDP and VDDA, idle               1.3 mW    1.037 mW    tt                  extracted   power
-Low threshold dispersion, sigma of 30 samples   100 e     68.8 e      tt                  extracted   dispersion
-High threshold dispersion, sigma of 30 samples  100 e     55.2 e      tt                  extracted   dispersion
-Reset Isat, worst of 30 samples                 1.29 nA   1.316 nA    ss_cold             extracted   reset
+Low threshold dispersion, sigma of 30 samples   100 e     70.0 e      tt                  extracted   dispersion
+High threshold dispersion, sigma of 30 samples  100 e     77.7 e      tt                  extracted   dispersion
+Reset Isat, worst of 30 samples                 1.29 nA   1.438 nA    ss_cold             extracted   reset
 Counts with 100 pA of leakage, low / high       20 / 10   20 / 10     tt                  extracted   count_leakage_100p
 Counts with 500 pA of leakage, low / high       20 / 10   20 / 10     tt                  extracted   count_leakage_500p
-Power-up, baseline within 100 e of VBL          1,000 us  500 / 861   tt / ss_cold        extracted   powerup
+Power-up, baseline within 100 e of VBL          1,000 us  434 / 834   tt / ss_cold        extracted   powerup
 Power-up, one count on each discriminator       1 / 1     1 / 1       tt / ss_cold        extracted   powerup
 Lost low counts at 500 kHz, Poisson (stretch)   0         509 of 938  tt                  model       model_rate
 Logic bench failures                            0         0           Icarus and d_cosim  RTL, model  logic
 Unknown outputs after reset                     0         0           Icarus              RTL         logic
 ==============================================  ========  ==========  ==================  ==========  ==================
 
-The ENC at typical also meets the 180 e stretch row. The 500 kHz stretch row is not
+The ENC at typical also meets the 180 e stretch row, with 0.6 e to spare. The 500 kHz stretch row is not
 met: a Poisson train at that mean rate piles up pulses within the shaper's resolving
 time, and the model counts about half of them (the count-rate curve below). A periodic
 500 kHz train loses no count at tt.
@@ -373,23 +373,23 @@ blocks extracted as above):
 =========================================  ======  ======  =======  =======
 Parameter                                  tt      ss_hot  ss_cold  ff_cold
 =========================================  ======  ======  =======  =======
-Reset Isat (nA)                            1.880   1.601   1.470    2.303
-Feedback capacitance, charge over step     132.9   136.7   136.9    139.5
+Reset Isat (nA)                            2.040   1.752   1.603    2.482
+Feedback capacitance, charge over step     138.2   140.5   141.2    147.7
 (fF)
 Pole-zero ratio                            19.32   19.37   19.46    19.17
-Preamplifier pole (ns)                     47.1    51.8    49.8     42.9
+Preamplifier pole (ns)                     47.4    52.1    49.8     43.2
 Shaper gain per summing-node electron      2.092   1.849   1.833    2.387
 (uV)
 Shaper pole, three equal poles (us)        0.392   0.497   0.487    0.304
 Baseline offset (mV)                       0.10    0.23    0.53     -0.30
 Holder device slope (mV)                   164     195     181      136
 Restore current, largest (nA)              6.36    4.85    10.6     6.00
-Discriminator offset (mV)                  -0.14   -0.14   -0.21    -0.14
-Discriminator hysteresis (mV)              0.89    1.00    0.78     0.85
+Discriminator offset (mV)                  -0.14   -0.14   -0.20    -0.14
+Discriminator hysteresis (mV)              0.90    1.00    0.78     0.85
 Injector step (e)                          751.6   925.6   901.9    609.4
-Gain at the strip, model (uV/e)            40.30   35.74   35.60    45.58
-Gain at the strip, transistors (uV/e)      40.37   35.94   35.66    45.50
-Worst peak error (%)                       0.395   0.640   0.431    1.021
+Gain at the strip, model (uV/e)            40.31   35.74   35.60    45.59
+Gain at the strip, transistors (uV/e)      40.31   35.89   35.62    45.44
+Worst peak error (%)                       0.520   0.515   0.592    1.147
 =========================================  ======  ======  =======  =======
 
 The model's three equal shaper poles peak at 0.84 us at tt against 0.89 us on
@@ -421,11 +421,12 @@ Figure                      Model scan     Elsewhere
 ==========================  =============  ======================
 Gain (uV/e)                 40.28          40.3 (noise bench)
 Offset above VBL (mV)       0.09           0.10 (model bench)
-Noise (e rms)               174.4          175.6 (noise bench)
+Noise (e rms)               174.4          175.6 (its source)
 Peaking time (us)           0.839          0.89 (noise bench)
 ==========================  =============  ======================
 
-The noise is the input noise source's, scaled to the noise bench's ENC, so the scan
+The noise is the input noise source's, scaled to the noise bench's ENC before the
+reset's Isat was raised (175.6 e, now 179.4 e at tt), so the scan
 checks the fit and the procedure rather than the noise itself. Code 0 is not scanned,
 because with no charge the counts measure noise crossings in the counting window.
 
@@ -441,11 +442,11 @@ counted. Poisson arrivals fit a paralysable dead time of 1.52 us (4.4% rms, agai
 57% at 500 kHz. The high counts of a Poisson train are pile-ups, because 9,040 e sits
 only 40 e above the 9,000 e pulse.
 
-At ss_cold the reset's Isat (1.47 nA) is under the 1.72 nA of 1 nA of leakage and
-9,000 e at 500 kHz. On transistors (``make train-500k`` on commit 7ca8b54, extracted, a
+At ss_cold the reset's Isat (1.60 nA in the model bench) is under the 1.72 nA of 1 nA of leakage and
+9,000 e at 500 kHz. On transistors (``make train-500k`` on commit 225a8c1, extracted, a
 periodic train for 1 ms) the low discriminator fires only 33 times in the first 200
-pulses and not once in the last 200. The output's swing falls from 6,293 e over the
-first pulses (40 to 50 us) to 2,386 e over the last, as the reset saturates. The bench
+pulses and not once in the last 200. The output's swing falls from 6,292 e over the
+first pulses (40 to 50 us) to 3,232 e over the last, as the reset saturates. The bench
 does not separate pile-up from the reset's share in the first 200. The model keeps counting every
 pulse there, with pulses about 20% smaller on its soft output clamp, so it is
 optimistic at that corner and rate (``isat_500khz`` in the pending list).
@@ -500,13 +501,13 @@ Leakage
 
 The baseline holder removes the strip's leakage up to the point where the reset Mf
 saturates. The table gives the leakage at which the gain for a 9,000 e charge has fallen
-by 5% (``make leakage`` on commit 48af0cd, extracted), and the reset's Isat.
+by 5% (``make leakage`` on commit 225a8c1, extracted), and the reset's Isat.
 
 =====================================  ======  ======  =======  =======
 Figure                                 tt      ss_hot  ss_cold  ff_cold
 =====================================  ======  ======  =======  =======
-Leakage at a 5% gain loss (nA)         1.89    1.60    1.48     2.35
-Reset Isat, nominal (nA)               1.84    1.52    1.48     2.34
+Leakage at a 5% gain loss (nA)         2.09    1.69    1.69     2.56
+Reset Isat, nominal (nA)               2.01    1.66    1.62     2.54
 =====================================  ======  ======  =======  =======
 
 Every corner carries the specification's 1 nA. The average signal current adds to the

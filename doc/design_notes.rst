@@ -762,3 +762,9 @@ Reset Isat over other mismatch draws
    sink. Removing all of XREPIN's share would still leave the worst draw's level less
    3 sigma near 1.30 nA, so the fix needs a larger replica (drawn again) and a smaller
    share elsewhere, or a higher Isat, whose noise the ENC at tt has little room for.
+   IB_MF is now 2.2 units of the bias sum (five units in series make the fifth), which
+   raises Isat by about 9%. Adding devices also changes the order of the mismatch
+   draws, so the three draws are new samples: the worst of 90 at ss_cold is 1.419 nA
+   and each draw's level less 3 sigma is at least 1.367 nA. The ENC at tt went from
+   175.6 to 179.4 e, and the high threshold's dispersion from 55.2 to 77.7 e on the new
+   draw (CI run on 225a8c1).

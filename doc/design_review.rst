@@ -467,13 +467,17 @@ waveforms. Four findings came back.
        seed 2 (1.2207 nA). Over three draws the sigma is 5.2 to 6.4% of the level, so
        the level less 3 sigma is 1.18 to 1.25 nA against the 1.29 nA the reset must
        carry.
-     - Not fixed yet. Group runs point at the input replica's device XREPIN (about
-       half the variance on the schematic), not at the bias block's copies. A larger replica needs the
-       drawn preamplifier redrawn, and raising Isat by the 9% that the worst draw needs
-       costs about 5 e of ENC at tt by estimate, over the 180 e target.
-     - reset bench at ss_cold with ``--seed 2`` and ``--seed 3`` on 9391f93, and
-       ``--schematic`` runs with XREPIN scaled (``reset_isat_draws`` in the pending
-       list).
+     - IB_MF is 2.2 units of the bias sum in place of 2, the fifth of a unit being five
+       units in series, so Isat rises by about 9% (2.01 nA at tt, 1.62 nA at ss_cold).
+       Group runs pointed at the input replica's device XREPIN (about half the variance
+       on the schematic); a larger replica would need the drawn preamplifier redrawn,
+       and the higher Isat alone clears the row at a cost of 3.8 e of ENC at tt.
+     - reset bench at ss_cold on the circuits of 225a8c1: signoff's draw worst of 30
+       1.438 nA (mean 1.603, sigma 0.072), ``--seed 2`` 1.448 nA (1.574, 0.069),
+       ``--seed 3`` 1.419 nA (1.616, 0.076); the crossing at ss, 0 C, VDDP 1.71 V and
+       VDDA 1.89 V 1.438 nA (1.603, 0.072). Noise bench in the CI run on 225a8c1: ENC
+       179.4, 190.5, 174.8 and 171.2 e at tt, ss_hot, ss_cold and ff_cold; power
+       1.037 mW.
    * - D3
      - minor
      - The extracted injector gave 802 e a step at tt, 7% over 750 e, because its

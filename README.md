@@ -31,16 +31,17 @@ ngspice by d_cosim on Icarus and taken through the stock OpenROAD flow on
 sky130_fd_sc_hd. A Verilog-A model of the channel (`model/`, compiled with OpenVAF)
 takes its parameters from block runs at each corner and carries the long records.
 Every row of the specification is met at every corner, except the stretch row on lost
-counts at 500 kHz. The reset's Isat row holds on signoff's own mismatch draw but not
-on two others (`reset_isat_draws`), and the 1 ms pulse train still moves the baseline
-by more than the 100 e target after 50 pulses (`holder_rate` in `signoff/pending`). `signoff/pending`
+counts at 500 kHz. The reset's Isat row holds on signoff's own mismatch draw and on
+two others at ss_cold (worst of 90 samples 1.419 nA). The 1 ms pulse train still moves
+the baseline by more than the 100 e target after 50 pulses (`holder_rate` in
+`signoff/pending`). `signoff/pending`
 lists every open item with its measured value, and CI prints it. The datasheet is
 [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
 Every figure below comes from one clean-clone CI run (`bash .ci/run` on commit
-2e4255c, `signoff run` on every configuration). In the channel's rows the preamplifier,
+225a8c1, `signoff run` on every configuration). In the channel's rows the preamplifier,
 the shaper and the injector are their reduced extractions (wiring capacitance, fingers
 and resistor segments merged) and the bias block and the discriminators are schematics
 ("extracted" below; signoff's own table calls these rows "on the schematic", because two
@@ -51,23 +52,23 @@ ff_cold unless the row names fewer.
 
 | Row | Limit | Worst | Where | View | Bench | Status |
 |---|---|---|---|---|---|---|
-| ENC, 3 pF and 1 nA | 220 e | 185.9 e | ss_hot | extracted | noise | met |
-| ENC at typical (stretch) | 180 e | 175.6 e | tt | extracted | noise | met |
-| Shaper linearity, 1,000 to 12,000 e | 2% | 0.154% | ff_cold | extracted | linearity | met |
+| ENC, 3 pF and 1 nA | 220 e | 190.5 e | ss_hot | extracted | noise | met |
+| ENC at typical (stretch) | 180 e | 179.4 e | tt | extracted | noise | met |
+| Shaper linearity, 1,000 to 12,000 e | 2% | 0.156% | ff_cold | extracted | linearity | met |
 | Low counts, 20 pulses of 8,450 and 9,540 e at 200 kHz | 20 | 20 | every corner | extracted | count | met |
 | High counts, same pulses | 10 | 10 | every corner | extracted | count | met |
 | Low and high counts with 100 pA of leakage (own rows) | 20, 10 | 20, 10 | tt | extracted | count_leakage_100p | met |
 | Low and high counts with 500 pA of leakage (own rows) | 20, 10 | 20, 10 | tt | extracted | count_leakage_500p | met |
-| Low threshold dispersion | 100 e rms | 68.8 e | tt, 30 samples | extracted | dispersion | met |
-| High threshold dispersion | 100 e rms | 55.2 e | tt, 30 samples | extracted | dispersion | met |
+| Low threshold dispersion | 100 e rms | 70.0 e | tt, 30 samples | extracted | dispersion | met |
+| High threshold dispersion | 100 e rms | 77.7 e | tt, 30 samples | extracted | dispersion | met |
 | Ripple, output movement | 200 e | 167.8 e | ff_cold | extracted | ripple | met |
 | Ripple, counts at 1,500 e | 0 | 0 | every corner | extracted | ripple | met |
 | Injector, deviation from best line | 120 e | 2.4 e | ss_hot | extracted | injector | met |
 | Analog power | 1.3 mW | 1.04 mW | tt | extracted | power | met |
-| Preamplifier phase margin | 60 deg | 103.6 deg | ss_cold | extracted | stability | met |
+| Preamplifier phase margin | 60 deg | 104.0 deg | ss_cold | extracted | stability | met |
 | Shaper and holder phase margin | 60 deg | 78.0 deg | ss_cold | extracted | stability | met |
-| Bias start-up to 2% | 50 us | 24.4 us | ss_cold | extracted | startup | met |
-| Model against transistors, worst peak error | 3% | 1.02% | ff_cold | model | model | met |
+| Bias start-up to 2% | 50 us | 24.6 us | ss_cold | extracted | startup | met |
+| Model against transistors, worst peak error | 3% | 1.15% | ff_cold | model | model | met |
 | Lost low counts at 500 kHz, Poisson (stretch) | 0 | 509 of 938 | tt | model | model_rate | not met (pile-up) |
 | Logic bench failures (counters and sequencer in Icarus, and around the model in d_cosim) | 0 | 0 | tt | RTL | logic | met |
 | Unknown outputs after reset | 0 | 0 | Icarus | RTL | logic | met |
@@ -75,16 +76,16 @@ ff_cold unless the row names fewer.
 | Hold slack, slow and fast, 5% derate | 0 ns | 0.123 ns | fast | routed | flow | met |
 | Derate in the flow's timing | 5% | 5% | | routed | flow | met |
 | Detailed-routing violations | 0 | 0 | | routed | flow | met |
-| Holder overshoot after -3,000 e (own row) | 10% | 5.65% | ss_cold | extracted | overshoot | met |
+| Holder overshoot after -3,000 e (own row) | 10% | 5.64% | ss_cold | extracted | overshoot | met |
 | Second of two code-15 strobes 1.7 ms apart (own row) | 0.99 to 1.01 | 0.9980 | ss_hot | extracted | injector | met |
-| Reset Isat, every mismatch sample (own row) | 1.29 nA | 1.316 nA | ss_cold, 30 samples | extracted | reset | met |
-| Power-up: baseline within 100 e of VBL (own row) | 1,000 us | 861 us | ss_cold | extracted | powerup | met |
+| Reset Isat, every mismatch sample (own row) | 1.29 nA | 1.438 nA | ss_cold, 30 samples | extracted | reset | met |
+| Power-up: baseline within 100 e of VBL (own row) | 1,000 us | 834 us | ss_cold | extracted | powerup | met |
 | Power-up: one count on each discriminator (own rows) | 1, 1 | 1, 1 | tt, ss_cold | extracted | powerup | met |
-| ENC at ff, 70 C, 1.71 V (own row, `ophwin_crossings.toml`) | 220 e | 187.1 e | ff_hot_low | extracted | noise | met |
-| ENC at ss, 0 C, 1.71 V, nominal passives (own row, `ophwin_crossings.toml`) | 220 e | 165.3 e | ss_cold_nominal | extracted | noise | met |
+| ENC at ff, 70 C, 1.71 V (own row, `ophwin_crossings.toml`) | 220 e | 190.8 e | ff_hot_low | extracted | noise | met |
+| ENC at ss, 0 C, 1.71 V, nominal passives (own row, `ophwin_crossings.toml`) | 220 e | 168.9 e | ss_cold_nominal | extracted | noise | met |
 | Preamplifier ENC alone (`ophwin_preamp.toml`) | 220 e | 176.5 e | ff_cold | extracted | noise (preamp_enc.sp) | met |
 | Shaper ripple shift alone (`ophwin_shaper.toml`) | 200 e | 162 e | ff_cold | extracted | ripple (shaper_ripple.sp) | met |
-| Injector INL alone (`ophwin_injector.toml`) | 120 e | 2.4 e | ss_hot | extracted | injector (injector_inl.sp) | met |
+| Injector INL alone (`ophwin_injector.toml`) | 120 e | 2.5 e | ss_hot | extracted | injector (injector_inl.sp) | met |
 
 The three drawn blocks are DRC-clean (Magic's full deck in their scripts and signoff's
 DRC) and LVS-matched in their own configurations, which end in SIGNOFF PASS, as does
@@ -101,26 +102,26 @@ Other figures that the same run prints (channel, extracted as above, unless name
 |---|---|---|---|---|
 | Gain at the peak (uV/e) | 40.3 | 35.9 | 35.6 | 45.5 |
 | Peaking time (us) | 0.89 | 1.12 | 1.10 | 0.70 |
-| ENC, preamplifier (extracted, as a whole) (e) | 138.1 | 141.5 | 124.1 | 137.5 |
-| ENC, strip leakage (e) | 77.0 | 86.8 | 87.0 | 67.2 |
-| ENC, shaper (extracted, as a whole) (e) | 64.0 | 72.8 | 65.7 | 58.0 |
-| ENC, bias (e) | 41.6 | 41.0 | 43.2 | 37.3 |
+| ENC, preamplifier (extracted, as a whole) (e) | 142.7 | 147.3 | 129.4 | 141.3 |
+| ENC, strip leakage (e) | 77.1 | 86.8 | 87.0 | 67.3 |
+| ENC, shaper (extracted, as a whole) (e) | 64.4 | 73.3 | 66.2 | 58.5 |
+| ENC, bias (e) | 41.6 | 41.0 | 43.2 | 37.4 |
 | ENC, the rest (e) | 2.4 | 2.7 | 2.1 | 2.4 |
-| Reset Isat (nA) | 1.84 | 1.52 | 1.48 | 2.34 |
-| Preamplifier ENC alone, its own bench (e) | 170.3 | 169.9 | 155.0 | 176.5 |
-| Baseline before pulse 1 / 5 / 10 / 20 of the count bench (e) | -1 / -29 / -44 / -68 | -3 / +63 / +39 / +24 | -2 / +52 / +23 / -6 | -2 / -32 / -40 / -53 |
+| Reset Isat (nA) | 2.01 | 1.66 | 1.62 | 2.54 |
+| Preamplifier ENC alone, its own bench (e) | 174.7 | 174.3 | 158.9 | 181.0 |
+| Baseline before pulse 1 / 5 / 10 / 20 of the count bench (e) | -1 / -28 / -42 / -66 | -2 / +60 / +40 / +27 | -1 / +48 / +22 / -5 | -2 / -30 / -38 / -52 |
 | Ripple, output movement (e) | 144 | 122 | 125 | 168 |
 | Shaper's own ripple shift, its own bench (e) | 144 | 125 | 128 | 162 |
-| Preamplifier crossover / closed-loop bandwidth (MHz) | 4.76 / 2.68 | 4.96 / 2.99 | 6.63 / 3.35 | 4.29 / 2.48 |
-| Stage 1 / 2a / 2b margin (deg) | 88.8 / 84.5 / 89.2 | 88.3 / 90.6 / 92.7 | 86.8 / 89.2 / 96.1 | 88.3 / 78.5 / 83.5 |
+| Preamplifier crossover / closed-loop bandwidth (MHz) | 4.58 / 2.61 | 4.76 / 2.88 | 6.47 / 3.28 | 4.13 / 2.43 |
+| Stage 1 / 2a / 2b margin (deg) | 89.1 / 84.5 / 89.2 | 88.5 / 90.6 / 92.7 | 87.0 / 89.2 / 96.1 | 88.4 / 78.5 / 83.5 |
 | Holder margin at rest / 10 / 20 mV below VBL (deg) | 85.4 / 87.5 / 88.0 | 86.9 / 87.7 / 88.0 | 78.0 / 83.9 / 85.3 | 86.6 / 88.2 / 88.6 |
-| Preamplifier rise, 10 to 90% (ns), overshoot | 168, 0 | 178, 0 | 183, 0 | 170, 0 |
-| Shaper undershoot after 9,000 e (%), zero crossings | 0.24, 0 | 0.18, 0 | 0.16, 0 | 0.22, 0 |
+| Preamplifier rise, 10 to 90% (ns), overshoot | 172, 0 | 180, 0 | 185, 0 | 180, 0 |
+| Shaper undershoot after 9,000 e (%), zero crossings | 0.24, 0 | 0.19, 0 | 0.18, 0 | 0.21, 0 |
 | Holder overshoot after -3,000 e (%) | 2.3 | 2.4 | 5.6 | 1.5 |
 | Injector charge per step (e) | 752 | 926 | 902 | 609 |
 | Injector step, 0 to 70 C (ppm/C) | 376 | 371 | 371 | 435 |
 | Charge in the 2 us after a falling strobe (e) | -33 | -29 | -30 | -38 |
-| Power-up: baseline settled (us) | 500 | | 861 | |
+| Power-up: baseline settled (us) | 434 | | 834 | |
 
 The ENC groups are ngspice's per-device noise summed by block. The extracted
 preamplifier's and shaper's devices carry the extractor's numbers, so each is one group;
@@ -135,11 +136,11 @@ extracted cells. The stability bench also prints the closed-loop bandwidth that 
 from the loop gain, and the rise, overshoot and ringing of the preamplifier, stage 1 and
 shaper outputs after a 9,000 e charge.
 
-That CI run took 45.8 CPU-minutes (user plus sys: 2,682 s and 64 s) and 9.5 minutes on
+That CI run took 58.1 CPU-minutes (user plus sys: 3,403 s and 80 s) and 11.7 minutes on
 8 cores. CI may take 20 times the CPU time of `make count` at tt on the same machine.
-`make count` took 199 s of CPU in that run's clone right after it, so CI took 13.8
-times that. The run before it, on 935f18e, took 3,515 s against 209 s (16.8 times) on
-the same machine earlier in the day. The flow runs on two threads, and CI runs with one BLAS thread, because
+`make count` took 225 s of CPU in that run's clone right after it, so CI took 15.5
+times that. Earlier runs on the same machine that day took 16.8 times (935f18e) and
+13.8 times (2e4255c) their `make count`. The flow runs on two threads, and CI runs with one BLAS thread, because
 more threads only added CPU time there (design notes, CI over its CPU budget). Runs
 outside CI, on the channel as above (`make train` on commit e01460d, whose circuits are
 those of f5c42d0):
@@ -157,7 +158,7 @@ channel as above or on the model where named:
 
 | Run | Commit | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| `make leakage` | 48af0cd | leakage at a 5% gain loss (nA) | 1.89 | 1.60 | 1.48 | 2.35 |
+| `make leakage` | 225a8c1 | leakage at a 5% gain loss (nA) | 2.09 | 1.69 | 1.69 | 2.56 |
 | `make leakage-step` | 37afb76 | baseline 5 us after a 0 to 1 nA step (e) | +7,833 | | +9,691 | |
 | `make leakage-step` | 37afb76 | last pulse read more than 500 e off, after the step (us) | 95 | | 95 | |
 | `make holder-trip` | code of 582b2b1 | detector trip less rest, mean / sigma / worst of 30 (mV) | 15.7 / 2.9 / 9.6 | | 14.4 / 3.1 / 7.6 | |
@@ -165,8 +166,9 @@ channel as above or on the model where named:
 | `make scurve` | 9391f93 | model: gain (uV/e), offset (mV), noise (e) from the erfc fits | 40.28, 0.09, 174.4 | | | |
 | `make rate` | code of 582b2b1 | model: paralysable dead time (us), rate at 10% loss (kHz) | 1.52, 69 | | | |
 | `make model-speed` | code of 582b2b1 | CPU of the count bench over that of the model on its 20 pulses | 897 | | | |
-| `make train-500k` | 7ca8b54 | low edges for the first / last 200 of 500 pulses at 500 kHz | | | 33 / 0 | |
-| `make train-500k` | 7ca8b54 | output swing of the first / last pulses (e) | | | 6,293 / 2,386 | |
+| `signoff sim ... reset --samples 30` | circuits of 225a8c1 (signoff's draw from its CI run) | reset Isat at ss_cold, mean / sigma / worst of 30 (nA), signoff's draw, seed 2, seed 3 | | | 1.603 / 0.072 / 1.438, 1.574 / 0.069 / 1.448, 1.616 / 0.076 / 1.419 | |
+| `make train-500k` | 225a8c1 | low edges for the first / last 200 of 500 pulses at 500 kHz | | | 33 / 0 | |
+| `make train-500k` | 225a8c1 | output swing of the first / last pulses (e) | | | 6,292 / 3,232 | |
 
 No run failed. The first S-curve runs stopped on their own coverage check (code 1's
 scan reached only 2.6 sigma beyond its 50% point) until the scan span was widened and
@@ -174,9 +176,11 @@ windows that open with the discriminator high were counted as fired. The holder-
 bench draws its samples with seed 1. The holder-overload bench shows that the strong
 pull-down's floor does not stop the hold node (`holder_review` in the pending list).
 At 500 kHz and ss_cold the transistor channel piles up and then stops counting as the
-reset saturates, while the model keeps counting (`isat_500khz`). The S-curve scan was
-rerun after the injector's step was brought to 750 e, and the rest of the scan and rate
-records are from the code of 582b2b1, whose circuits differ only in that step.
+reset saturates, while the model keeps counting (`isat_500khz`). The leakage, 500 kHz
+and reset records were rerun after the reset's Isat was raised by 10% (225a8c1). The
+S-curve scan (9391f93) and the other scan, rate and holder records (code of 582b2b1)
+predate that change, and the S-curve's noise source was scaled to the ENC of that time
+(175.6 e at tt, now 179.4 e).
 
 ## Tools and set-up
 
