@@ -10,7 +10,7 @@ xpre IN IN PZ VIN_REP IB_PRE IB_MF VDDP VSSA ophwin_preamp
 Cwire_sum PZ VSSA 20f
 Vsum PZ SUM 0
 Hsum SENSE VSSA Vsum 1e9
-xshp SUM SUM N2A N2A N2B N2B SHAPER_OUT VIN_REP VBL SHAPER_OUT IB_SHP VDDA VSSA ophwin_shaper
+xshp SUM SUM N2A N2A N2B N2B SHAPER_OUT VIN_REP VBL SHAPER_OUT IB_SHP VDDP VDDA VSSA ophwin_shaper
 Cpad SHAPER_OUT VSSA 1p
 
 * rails

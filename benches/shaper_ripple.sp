@@ -3,7 +3,7 @@ ophwin shaper ripple bench: 20 mV pp, 1 MHz on VDDA, a charge into the summing n
 .include cells/ophwin_discriminator.spice
 
 xbias VDDP VSSA IB_PRE IB_MF IB_SHP IB_DISL IB_DISH IB_INJ ophwin_bias
-xshp SUM SUM N2A N2A N2B N2B SHAPER_OUT VIN_REP VBL SHAPER_OUT IB_SHP VDDA VSSA ophwin_shaper
+xshp SUM SUM N2A N2A N2B N2B SHAPER_OUT VIN_REP VBL SHAPER_OUT IB_SHP VDDP VDDA VSSA ophwin_shaper
 
 * next stage and pad, as in the channel
 xdisl SHAPER_OUT VTHL DISC_L IB_DISL VDDA VSSA ophwin_discriminator

@@ -6,7 +6,7 @@ ophwin stability bench: loop gains at the cell joints and the closed-loop respon
 xbias VDDP VSSA IB_PRE IB_MF IB_SHP IB_DISL IB_DISH IB_INJ ophwin_bias
 xpre IN G_PRE PZ VIN_REP IB_PRE IB_MF VDDP VSSA ophwin_preamp
 Cwire_sum PZ VSSA 20f
-xshp PZ G1 N2A G2A N2B G2B SENSE VIN_REP VBL SHAPER_OUT IB_SHP VDDA VSSA ophwin_shaper
+xshp PZ G1 N2A G2A N2B G2B SENSE VIN_REP VBL SHAPER_OUT IB_SHP VDDP VDDA VSSA ophwin_shaper
 xdisl SHAPER_OUT VTHL DISC_L IB_DISL VDDA VSSA ophwin_discriminator
 xdish SHAPER_OUT VTHH DISC_H IB_DISH VDDA VSSA ophwin_discriminator
 xinj CODE3 CODE2 CODE1 CODE0 STROBE IN VCAL IB_INJ VDDA VSSA ophwin_injector

@@ -13,7 +13,7 @@ xpre IN IN PZ VIN_REP IB_PRE IB_MF VDDP VSSA ophwin_preamp
 Cwire_sum PZ VSSA 20f
 
 * shaper with baseline holder; each loop's gate is joined here
-xshp PZ PZ N2A N2A N2B N2B SHAPER_OUT VIN_REP VBL SHAPER_OUT IB_SHP VDDA VSSA ophwin_shaper
+xshp PZ PZ N2A N2A N2B N2B SHAPER_OUT VIN_REP VBL SHAPER_OUT IB_SHP VDDP VDDA VSSA ophwin_shaper
 
 * discriminators
 xdisl SHAPER_OUT VTHL DISC_L IB_DISL VDDA VSSA ophwin_discriminator

@@ -36,7 +36,7 @@ XCC z OUT sky130_fd_pr__cap_mim_m3_1 w={cc} l={cc} $ sets the unity-gain frequen
 * which the channel joins to SUM, N2A, N2B and OUT. The stability bench
 * probes every loop at its joint, in the drawn cell too.
 .subckt ophwin_shaper SUM G1 N2A G2A N2B G2B SENSE VIN_REP VBL OUT IB_SHP
-+ VDDA VSSA
++ VDDP VDDA VSSA
 
 * bias: local pMOS diode for IB_SHP and an nMOS line for the tails
 XPB IB_SHP IB_SHP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA at 0.5 uA/um
@@ -129,16 +129,19 @@ XNR nr nr VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.4 L=4 nf=1 ad=0.41 as=0.41 pd=3.
 * The hold node is fed by nanoamperes and picoamperes, so a picoampere of leakage
 * there moves the baseline by a fraction of a millivolt. The hold capacitor is
 * therefore MIM and not a thin-oxide MOS capacitor.
-XCH hold VDDA sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6 $ 10 pF, sets the holder's rates
+* The XMH stack, its replica XHR and the hold capacitor are on VDDP. SUM rests one input
+* VSG under VDDP, so the stack keeps at least 0.38 V and stays saturated at every corner
+* and rail. From VDDA it would keep only 0.2 V at VDDP = 1.89 V with VDDA = 1.71 V.
+XCH hold VDDP sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6 $ 10 pF, sets the holder's rates
 * The long pMOS devices of the holder are stacks of L = 10 units. A single pfet_01v8
 * of W = 0.42 and L = 20 sits where its model bin's Pclm is near zero (0.001 at tt),
 * and at ss it goes negative: ngspice then evaluates NaN on a Newton step with a large
 * drain voltage, and the operating point is lost at ss_hot and ss_cold. At L = 10 the
 * same bin gives 0.35.
-XMH1 mh1 hold VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ four L = 10 units in series, L = 40, for low gm and noise
-XMH2 mh hold mh1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMH3 mh3 hold mh VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMH4 SUM hold mh3 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMH1 mh1 hold VDDP VDDP sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ four L = 10 units in series, L = 40, for low gm and noise
+XMH2 mh hold mh1 VDDP sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMH3 mh3 hold mh VDDP sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMH4 SUM hold mh3 VDDP sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Standing sink at SUM, so the holder can also take current out of the node
 * when the strip leakage is near zero.
@@ -230,8 +233,8 @@ XIN3 busy quiet VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=
 * over 0.5 V to its rails, so the loop never reaches the state where its sign turns, and
 * the baseline returns once the overload ends.
 XCT ct pn VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 20 nA
-XCA VSSA hold ct VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the tail once hold falls below the floor
-XCB cm hr ct VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XCA
+XCA VSSA hold ct VDDP sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the tail once hold falls below the floor, in the stack's VDDP well
+XCB cm hr ct VDDP sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XCA
 XCM1 cm cm VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode of the pull-down mirror
 XCM2 sa cm VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1:1 copy
 * The switch that closes at every pulse (busy) sits on the mirror's side, so that its
@@ -240,9 +243,9 @@ XCM2 sa cm VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=
 * node at each pulse: -70 e of baseline 24 us after one pulse at tt, extracted.
 XSR hold ready sc VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ past the time-out
 XSS sc busy sa VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ and while tripped
-XHR1 hr1 hr VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ replica of the XMH stack, its gates on hr
-XHR2 hr2 hr hr1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XHR3 hr3 hr hr2 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XHR4 hr hr hr3 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the diode end
+XHR1 hr1 hr VDDP VDDP sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ replica of the XMH stack, its gates on hr
+XHR2 hr2 hr hr1 VDDP sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHR3 hr3 hr hr2 VDDP sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHR4 hr hr hr3 VDDP sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the diode end
 XHN hr nr VSSA VSSA sky130_fd_pr__nfet_01v8 W=2.1 L=4 nf=1 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ sets the floor about 200 mV under the rest level at tt
 .ends ophwin_shaper

@@ -194,6 +194,25 @@ Via stacks too close to a MIM
    via stacks of the top plates were 0.85 um from the capacitor. They now sit 1.45 um
    above it and 1.85 um below it.
 
+Holder output stack starved at VDDP high and VDDA low
+   At ff, low passives, 70 C, with VDDP = 1.89 V and VDDA = 1.71 V, the ripple moved the
+   extracted channel's output by 518 e against 200 e. The summing node rests one input VSG
+   under VDDP (1.506 V there), so the XMH stack, then sourced from VDDA, kept 0.204 V for
+   37.5 nA and ran in triode in all four units (VSD 36 to 75 mV against VDSAT 0.21 to
+   0.33 V). Its current followed VDDA with the hold node fixed to VDDA through XCH, and
+   the ripple's mean of +10 mV raised it by about 1 nA, which the holder had not taken back
+   30 us later (-250 e of mean shift). Three repairs were tried on the schematic shaper in
+   the extracted channel at that corner. A separate low-density bias line for the
+   amplifiers' output sources (XM7 saturated at 0.18 V) left 517 e, so the amplifiers'
+   headroom was not the cause. A stack of W = 4 um saturated its last unit and gave 247 e,
+   but its gm is twice as large, which raised the holder loop's gain and the ENC at tt by
+   1.6 e, and its output conductance at 0.2 V still let VDDA through (115 e from the hold
+   capacitor and the stack alone). The fix puts the stack, its replica XHR, the floor
+   pair XCA and XCB and the bottom plate of XCH on VDDP, which sets the summing node's
+   level, so the stack keeps at least 0.38 V at every corner and rail. The ripple then
+   moves the extracted channel's output by 158.5 e at that corner and 141.7 e at tt, and
+   the ENC at tt is 178.8 e (signoff sim, ripple and noise benches).
+
 Discriminator
 -------------
 

@@ -361,7 +361,8 @@ set nupper [llength $rows]
 # Everything from here on sits inside the holder's own ring. The hold node is the top
 # plate of XCH: the devices that drive it sit in the row above XCH and the gates it
 # drives in the row below, so hold runs on two short metal3 tracks joined through the
-# plate and has no spine. The detector and time-out logic is kept at the bottom.
+# plate and has no spine. The row below XCH sits in a VDDP well, which XCH's bottom plate
+# shares. The detector and time-out logic is kept at the bottom.
 set holder {
     {mos restore_pair {ring holder} {
         {pl xpf 2 2 1 ft IB_SHP VDDA}
@@ -378,19 +379,19 @@ set holder {
     {mos holder_p {ring holder} {
         {p xpn 2 4 1 pn pn VDDA} {p xpr 1.4 4 1 nr pn VDDA}
         {p xpd 0.42 0.5 1 pd pd VDDA} {p xps 5 1 4 ps ps VDDA}
-        {p xpt1 0.42 10 1 pt1 ps VDDA} {p xpt2 0.42 10 1 pt ps pt1} {p xpt3 0.42 10 1 pt3 ps pt} {p xpt4 0.42 10 1 dn ps pt3}}}
+        {p xpt1 0.42 10 1 pt1 ps VDDA} {p xpt2 0.42 10 1 pt ps pt1} {p xpt3 0.42 10 1 pt3 ps pt} {p xpt4 0.42 10 1 dn ps pt3}
+        {p xct 0.42 4 1 ct pn VDDA}}}
     {mos holder_n {ring holder} {
         {n xnn 0.5 5 1 pn vbn VSSA} {n xnr 1.4 4 1 nr nr VSSA} {n xns1 0.42 5 1 ps nr ns1} {n xns2 0.42 5 1 ns1 nr ns2} {n xns3 0.42 5 1 ns2 nr ns3} {n xns4 0.42 5 1 ns3 nr VSSA}
         {n xkp 1 20 1 pd dn VSSA} {n xdn1 1 20 1 dn dn VSSA}}}
     {mos hold_drive {ring holder left 30.0} {
         {n xdn2 1 20 1 hold dn VSSA} {n xsr 0.42 0.15 1 hold ready sc} {p xpm 0.42 12 1 hold pd VDDA}}}
-    {cap hold_cap {ring holder rail VDDA} {
-        {xch 70.6 hold VDDA {up down} 0.0}}}
-    {mos hold_gates {ring holder left 2.0} {
-        {p xct 0.42 4 1 ct pn VDDA}
-        {p xmh1 0.42 10 1 mh1 hold VDDA} {p xmh2 0.42 10 1 mh hold mh1} {gap 2.5} {p xmh3 0.42 10 1 mh3 hold mh} {p xmh4 0.42 10 1 SUM hold mh3}
+    {cap hold_cap {ring holder} {
+        {xch 70.6 hold VDDP {up down} 0.0}}}
+    {mos hold_gates {ring holder left 2.0 well VDDP} {
+        {p xmh1 0.42 10 1 mh1 hold VDDP} {p xmh2 0.42 10 1 mh hold mh1} {gap 2.5} {p xmh3 0.42 10 1 mh3 hold mh} {p xmh4 0.42 10 1 SUM hold mh3}
         {p xca 2 2 1 VSSA hold ct} {p xcb 2 2 1 cm hr ct}
-        {p xhr1 0.42 10 1 hr1 hr VDDA} {p xhr2 0.42 10 1 hr2 hr hr1} {p xhr3 0.42 10 1 hr3 hr hr2} {p xhr4 0.42 10 1 hr hr hr3}}}
+        {p xhr1 0.42 10 1 hr1 hr VDDP} {p xhr2 0.42 10 1 hr2 hr hr1} {p xhr3 0.42 10 1 hr3 hr hr2} {p xhr4 0.42 10 1 hr hr hr3}}}
     {mos floor {ring holder} {
         {n xmk1 0.42 5 1 SUM nr mk1} {n xmk2 0.42 5 1 mk1 nr mk2} {n xmk3 0.42 5 1 mk2 nr mk3} {n xmk4 0.42 5 1 mk3 nr VSSA} {n xhn 2.1 4 1 hr nr VSSA} {n xcm1 0.42 4 1 cm cm VSSA} {n xcm2 0.42 4 1 sa cm VSSA}}}
     {mos timeout {ring holder} {
@@ -406,7 +407,7 @@ set holder {
 set rows [concat $rows $holder]
 set nospine {hold}
 set sensitive {SUM G1 N2A G2A N2B G2B hold}
-set ports {SUM G1 N2A G2A N2B G2B SENSE VIN_REP VBL OUT IB_SHP VDDA VSSA}
+set ports {SUM G1 N2A G2A N2B G2B SENSE VIN_REP VBL OUT IB_SHP VDDP VDDA VSSA}
 
 # ================================================================ measure
 set nrows [llength $rows]
@@ -520,7 +521,7 @@ foreach n [array names span] {
 if {[info exists span(VDDA)]} { error "VDDA has tracks: tie it on a rail" }
 if {[info exists span(VSSA)] && [tcl::mathfunc::max {*}$span(VSSA)] > $yring_top} { error "VSSA track outside the holder" }
 # Sensitive spines go first, into the outer lanes beside the VSSA rings, and away from
-# the VDDA bottom plate of XCH.
+# the bottom plate of XCH.
 set spine_nets [lsort -command {apply {{a b} {
     global span sensitive
     set qa [expr {$a in $sensitive}]

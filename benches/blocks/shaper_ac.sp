@@ -9,9 +9,10 @@ rvin vin_src vin_rep 1k
 vvbl vbl_src 0 0.3
 rvbl vbl_src vbl 10k
 vdda vdda 0 {vdd}
+vddp vddp 0 {vdd_pre}
 ibias ib_shp 0 10u
 cload out 0 1.5p
-xdut sum sum n2a n2a n2b n2b out vin_rep vbl out ib_shp vdda 0 ophwin_shaper
+xdut sum sum n2a n2a n2b n2b out vin_rep vbl out ib_shp vddp vdda 0 ophwin_shaper
 .control
 set num_threads=1
 ac lin 5 100k 2.1meg

@@ -10,7 +10,7 @@ Vib_dish BDISH IB_DISH 0
 Vib_inj BINJ IB_INJ 0
 xpre IN IN PZ VIN_REP IB_PRE IB_MF VDDP VSSA ophwin_preamp
 Cwire_sum PZ VSSA 20f
-xshp PZ PZ N2A N2A N2B N2B SHAPER_OUT VIN_REP VBL SHAPER_OUT IB_SHP VDDA VSSA ophwin_shaper
+xshp PZ PZ N2A N2A N2B N2B SHAPER_OUT VIN_REP VBL SHAPER_OUT IB_SHP VDDP VDDA VSSA ophwin_shaper
 xdisl SHAPER_OUT VTHL DISC_L IB_DISL VDDA VSSA ophwin_discriminator
 xdish SHAPER_OUT VTHH DISC_H IB_DISH VDDA VSSA ophwin_discriminator
 xinj CODE3 CODE2 CODE1 CODE0 STROBE INJ VCAL IB_INJ VDDA VSSA ophwin_injector
