@@ -3,7 +3,7 @@ ophwin preamplifier ENC bench: 3 pF and 1 nA, the PZ current into the shaper's s
 .include cells/ophwin_shaper.spice
 
 xbias VDDP VSSA IB_PRE IB_MF IB_SHP IB_DISL IB_DISH IB_INJ ophwin_bias
-xpre IN IN PZ VIN_REP IB_PRE IB_MF VDDP VSSA ophwin_preamp
+xpre IN IN PZ VIN_REP VIN_REP IB_PRE IB_MF VDDP VSSA ophwin_preamp
 
 * next stage as in the channel, with an ammeter in the summing-node wire
 * The current through Vsum is read at 1 V/nA on SENSE.

@@ -4,7 +4,7 @@ ophwin stability bench: loop gains at the cell joints and the closed-loop respon
 
 * channel with each joint taken out to a probe
 xbias VDDP VSSA IB_PRE IB_MF IB_SHP IB_DISL IB_DISH IB_INJ ophwin_bias
-xpre IN G_PRE PZ VIN_REP IB_PRE IB_MF VDDP VSSA ophwin_preamp
+xpre IN G_PRE PZ VIN_REP G_REP IB_PRE IB_MF VDDP VSSA ophwin_preamp
 Cwire_sum PZ VSSA 20f
 xshp PZ G1 N2A G2A N2B G2B SENSE VIN_REP VBL SHAPER_OUT IB_SHP VDDP VDDA VSSA ophwin_shaper
 xdisl SHAPER_OUT VTHL DISC_L IB_DISL VDDA VSSA ophwin_discriminator
@@ -17,6 +17,8 @@ xinj CODE3 CODE2 CODE1 CODE0 STROBE IN VCAL IB_INJ VDDA VSSA ophwin_injector
 * current run sets that of the current source into the return node.
 Vp_preamp IN G_PRE DC 0 AC 0
 Ip_preamp VSSA IN DC 0 AC 0
+Vp_buffer VIN_REP G_REP DC 0 AC 0
+Ip_buffer VSSA VIN_REP DC 0 AC 0
 Vp_stage1 PZ G1 DC 0 AC 0
 Ip_stage1 VSSA PZ DC 0 AC 0
 Vp_stage2a N2A G2A DC 0 AC 0
@@ -63,6 +65,22 @@ let ti_re = real(ti)
 let ti_im = imag(ti)
 wrdata loop_preamp_i.txt ti_re ti_im
 alter Ip_preamp acmag = 0
+
+* VIN_REP buffer loop
+alter Vp_buffer acmag = 1
+ac dec 20 1 1g
+let tv = -v(VIN_REP)/v(G_REP)
+let tv_re = real(tv)
+let tv_im = imag(tv)
+wrdata loop_buffer_v.txt tv_re tv_im
+alter Vp_buffer acmag = 0
+alter Ip_buffer acmag = 1
+ac dec 20 1 1g
+let ti = (1 - i(Vp_buffer))/i(Vp_buffer)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata loop_buffer_i.txt ti_re ti_im
+alter Ip_buffer acmag = 0
 
 * stage1 loop
 alter Vp_stage1 acmag = 1

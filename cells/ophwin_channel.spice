@@ -7,7 +7,7 @@
 xbias VDDP VSSA IB_PRE IB_MF IB_SHP IB_DISL IB_DISH IB_INJ ophwin_bias
 
 * preamplifier with reset, PZ network and VIN replica; input gate joined here
-xpre IN IN PZ VIN_REP IB_PRE IB_MF VDDP VSSA ophwin_preamp
+xpre IN IN PZ VIN_REP VIN_REP IB_PRE IB_MF VDDP VSSA ophwin_preamp
 
 * summing-node wire
 Cwire_sum PZ VSSA 20f

@@ -472,10 +472,11 @@ drop MIRROR 66.5 [ytrack xbinp 1] 135.4
 hw m2 MIRROR 135.4 66.5 157.0
 drop STAGE1 80.5 [ytrack xbinn 1] 136.0
 hw m2 STAGE1 136.0 80.5 169.0
-gpin xbinp VIN_REP 70.9
-drop VIN_REP 70.9 $gy(xbinp) 136.6
+gpin xbinp GREP 70.9
+v2 GREP 70.9 $gy(xbinp)
+vw m3 GREP 70.9 $gy(xbinp) 132.0
 drop VIN_REP 103.5 [ytrack xbsink 1] 136.6
-hw m2 VIN_REP 136.6 70.9 228.4
+hw m2 VIN_REP 136.6 103.5 228.4
 
 # resistor channel
 link VBN [r35 41] $rtop 147.5 72.2 72.2
@@ -708,13 +709,14 @@ port_label IN m3 $spine(IN) 175.6 1 0.3
 port_label GIN m3 246.0 268.0 2 0.3
 port_label PZ m3 $spine(PZ) 182.0 3 0.3
 port_label VIN_REP m3 $xcmb 100.0 4 0.3
-port_label IB_PRE m3 [r35 1] 140.0 5 0.3
-port_label IB_MF m2 [col xpmfd 1] 245.2 6 0.3
-port_label VDDP m1 4.0 262.0 7 0.3
-port_label VSSA m1 0.0 140.0 8 0.3
+port_label GREP m3 70.9 132.0 5 0.3
+port_label IB_PRE m3 [r35 1] 140.0 6 0.3
+port_label IB_MF m2 [col xpmfd 1] 245.2 7 0.3
+port_label VDDP m1 4.0 262.0 8 0.3
+port_label VSSA m1 0.0 140.0 9 0.3
 
 # net names on internal wires, for readable extraction
-set named {IN GIN PZ VIN_REP IB_PRE IB_MF VDDP VSSA}
+set named {IN GIN PZ VIN_REP GREP IB_PRE IB_MF VDDP VSSA}
 foreach w $wires {
     lassign $w layer net x1 y1 x2 y2
     if {$net in $named} continue

@@ -454,7 +454,7 @@ def _loop(folder, loop):
 def stability(folder):
     figures = {}
     margins = {}
-    for loop in ("preamp",) + SHAPER_LOOPS:
+    for loop in ("preamp", "buffer") + SHAPER_LOOPS:
         frequency, gain = _loop(folder, loop)
         crossing, margin = measure.worst_loop_margin(frequency, gain)
         margins[loop] = margin

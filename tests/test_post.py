@@ -357,6 +357,8 @@ def test_stability_takes_the_worst_shaper_loop(tmp_path, worst_first):
     # second poles from 10 MHz down: the last shaper loop in the order has the least margin
     for index, loop in enumerate(order):
         write_loop(tmp_path, loop, 1000.0, 1e3, 1e7 / 2 ** index)
+    # the buffer's loop has the least margin of all and counts in no other figure
+    write_loop(tmp_path, "buffer", 1000.0, 1e3, 1e7 / 2 ** 8)
     write_step(tmp_path)
     figures = post.stability(str(tmp_path))
 
@@ -372,8 +374,11 @@ def test_stability_takes_the_worst_shaper_loop(tmp_path, worst_first):
 
     fc_preamp, pm_preamp = margin(1e7)
     fc_worst, pm_worst = margin(1e7 / 2 ** 6)
+    fc_buffer, pm_buffer = margin(1e7 / 2 ** 8)
     assert figures["preamp_pm_deg"] == pytest.approx(pm_preamp, abs=0.3)
     assert figures["preamp_crossover_khz"] == pytest.approx(fc_preamp / 1e3, rel=1e-2)
+    assert figures["buffer_pm_deg"] == pytest.approx(pm_buffer, abs=0.3)
+    assert figures["buffer_crossover_khz"] == pytest.approx(fc_buffer / 1e3, rel=1e-2)
     assert figures["shaper_pm_deg"] == pytest.approx(pm_worst, abs=0.3)
     assert figures[f"{order[-1]}_crossover_khz"] == pytest.approx(fc_worst / 1e3, rel=1e-2)
     assert figures["preamp_overshoot_pct"] == pytest.approx(16.3, abs=1.0)
@@ -384,10 +389,15 @@ def test_stability_takes_the_worst_shaper_loop(tmp_path, worst_first):
     (tmp_path / "loop_holder_below_20_i.txt").unlink()
     with pytest.raises(measure.MeasureError):
         post.stability(str(tmp_path))
+    write_loop(tmp_path, "holder_below_20", 1000.0, 1e3, 1e7 / 2 ** 6)
+    post.stability(str(tmp_path))
+    (tmp_path / "loop_buffer_v.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        post.stability(str(tmp_path))
 
 
 def test_stability_refuses_reversed_or_mismatched_injections(tmp_path):
-    for loop in ["preamp", "stage1", "stage2a", "stage2b", "holder", "holder_below_10", "holder_below_20"]:
+    for loop in ["preamp", "buffer", "stage1", "stage2a", "stage2b", "holder", "holder_below_10", "holder_below_20"]:
         write_loop(tmp_path, loop, 1000.0, 1e3, 1e7)
     write_step(tmp_path)
     post.stability(str(tmp_path))

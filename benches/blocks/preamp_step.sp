@@ -11,7 +11,7 @@ Cdet in 0 3p
 Ileak 0 in 1n
 Iq 0 in PULSE(0 {qe*1.602e-19/10n} 5u 1n 1n 9n 1)
 
-xpre in in pz vin_rep ib_pre ib_mf vddp 0 ophwin_preamp
+xpre in in pz vin_rep vin_rep ib_pre ib_mf vddp 0 ophwin_preamp
 * summing node held at the DC level of VIN_REP, set after the first operating point
 Vpz pzref 0 1.28
 Vsense pzref pz 0

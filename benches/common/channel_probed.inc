@@ -8,7 +8,7 @@ Vib_shp BSHP IB_SHP 0
 Vib_disl BDISL IB_DISL 0
 Vib_dish BDISH IB_DISH 0
 Vib_inj BINJ IB_INJ 0
-xpre IN IN PZ VIN_REP IB_PRE IB_MF VDDP VSSA ophwin_preamp
+xpre IN IN PZ VIN_REP VIN_REP IB_PRE IB_MF VDDP VSSA ophwin_preamp
 Cwire_sum PZ VSSA 20f
 xshp PZ PZ N2A N2A N2B N2B SHAPER_OUT VIN_REP VBL SHAPER_OUT IB_SHP VDDP VDDA VSSA ophwin_shaper
 xdisl SHAPER_OUT VTHL DISC_L IB_DISL VDDA VSSA ophwin_discriminator

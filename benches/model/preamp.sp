@@ -3,7 +3,7 @@ ophwin model bench: preamplifier, reset and pole-zero charge
 .include @NETLIST@
 
 xbias VDDP VSSA IB_PRE IB_MF IB_SHP IB_DISL IB_DISH IB_INJ ophwin_bias
-xpre IN IN PZ VIN_REP IB_PRE IB_MF VDDP VSSA ophwin_preamp
+xpre IN IN PZ VIN_REP VIN_REP IB_PRE IB_MF VDDP VSSA ophwin_preamp
 
 Vddp vddp_src 0 {vdd_pre}
 Rddp vddp_src VDDP 0.5
