@@ -113,6 +113,19 @@ Holder's second state under the extracted preamplifier
    on the hold node, which gives 173.0 e at ss_hot (extracted). That run was made with
    the holder as it stood then; the holder has changed since (see the Shaper entries).
 
+VIN_REP buffer without a compensation zero
+   The VIN_REP buffer is a two-stage amplifier in unity gain, compensated by a 2 pF Miller
+   capacitor from STAGE1 straight to VIN_REP. Its loop was closed inside the cell, so the
+   stability bench never opened it. With its input gate made a port (GREP) and the loop
+   opened there, the extracted preamplifier in the channel gave 19.8 deg at ff_cold, 27.2
+   at tt and 34.6 at ss_cold, at 4.2 to 6.9 MHz. Nothing offset the output node's pole,
+   and the capacitor's feed-forward path added a right-half-plane zero. A res_high_po of
+   W = 0.69 um and L = 40 um (19 kohm at tt) in series with the capacitor gives 84.5, 93.6,
+   100.5 and 100.8 deg at ff_cold, tt, ss_cold and ss_hot (signoff sim, stability bench,
+   extracted). On the netlist, 10 um gave 40 deg at ff_cold and 60 um gave 59 deg, as the
+   crossover then moved up to 14 MHz. Stage 2a's margin, whose input pair sits on VIN_REP,
+   fell from 78.4 to 73.8 deg at ff_cold, and the ENC at tt did not move (178.7 e).
+
 Shaper
 ------
 

@@ -193,6 +193,10 @@ rect m1 143.0 2.5 144.0 15.0
 # ---------------------------------------------------------------- MIM singles
 device xcref sky130_fd_pr__cap_mim_m3_1 170.0 36.25 w 31.4 l 31.4 wmax 40 lmax 40 nx 1 ny 1
 device xcmiller sky130_fd_pr__cap_mim_m3_1 212.0 36.25 w 31.5 l 31.5 wmax 40 lmax 40 nx 1 ny 1
+# Miller zero resistor, right of CMILLER
+set xrz 240.0
+set yrz 85.0
+device xrz sky130_fd_pr__res_high_po_0p69 $xrz $yrz w 0.69 l 40 nx 1 guard 0
 
 # ---------------------------------------------------------------- nMOS filter capacitors
 mos xcvbn n 68.87 86.0 120 20 6
@@ -476,7 +480,7 @@ gpin xbinp GREP 70.9
 v2 GREP 70.9 $gy(xbinp)
 vw m3 GREP 70.9 $gy(xbinp) 132.0
 drop VIN_REP 103.5 [ytrack xbsink 1] 136.6
-hw m2 VIN_REP 136.6 103.5 228.4
+hw m2 VIN_REP 136.6 103.5 $xrz
 
 # resistor channel
 link VBN [r35 41] $rtop 147.5 72.2 72.2
@@ -558,7 +562,8 @@ metal m4 IN [expr {$spine(IN) - 0.3}] 175.5 [expr {[cfunit 4] + 1.0}] 176.5
 v3 IN $spine(IN) 176.0
 
 # ---------------------------------------------------------------- MIM singles wiring
-# CREF top (REF) and bottom (VDDP), CMILLER top (STAGE1) and bottom (VIN_REP)
+# CREF top (REF) and bottom (VDDP), CMILLER top (STAGE1) and bottom (CZ), CZ through the
+# zero resistor to VIN_REP
 metal m4 REF [expr {$spine(REF) - 1.0}] 51.0 [expr {$spine(REF) + 1.0}] 55.3
 v3 REF $spine(REF) 55.0
 set xcrefb [expr {170.0 + 16.37}]
@@ -572,10 +577,17 @@ v3 STAGE1 $spine(STAGE1) 57.5
 metal m4 STAGE1 $spine(STAGE1) 57.0 201.0 58.0
 metal m4 STAGE1 199.0 50.0 201.0 58.0
 set xcmb [expr {212.0 + 16.42}]
-metal m4 VIN_REP [expr {$xcmb - 0.24}] 51.0 [expr {$xcmb + 0.24}] 54.8
-v3 VIN_REP $xcmb 54.5
-vw m3 VIN_REP $xcmb 54.5 136.6
-v2 VIN_REP $xcmb 136.6
+metal m4 CZ [expr {$xcmb - 0.24}] 51.0 [expr {$xcmb + 0.24}] 54.8
+v3 CZ $xcmb 54.5
+set yrzb [expr {$yrz - 21.0}]
+set yrzt [expr {$yrz + 21.0}]
+vw m3 CZ $xcmb 54.5 60.0
+hw m3 CZ 60.0 $xcmb $xrz 0.4
+vw m3 CZ $xrz 60.0 $yrzb
+v2 CZ $xrz $yrzb
+v1 CZ $xrz $yrzb
+v1 VIN_REP $xrz $yrzt
+drop VIN_REP $xrz $yrzt 136.6
 
 # ---------------------------------------------------------------- long spines
 # IB_PRE and PBF straight up from the bias filter resistor
@@ -708,7 +720,7 @@ hw m2 VDDP 250.0 219.5 234.4
 port_label IN m3 $spine(IN) 175.6 1 0.3
 port_label GIN m3 246.0 268.0 2 0.3
 port_label PZ m3 $spine(PZ) 182.0 3 0.3
-port_label VIN_REP m3 $xcmb 100.0 4 0.3
+port_label VIN_REP m3 $xrz 120.0 4 0.3
 port_label GREP m3 70.9 132.0 5 0.3
 port_label IB_PRE m3 [r35 1] 140.0 6 0.3
 port_label IB_MF m2 [col xpmfd 1] 245.2 7 0.3
