@@ -1,4 +1,4 @@
-ophwin power-up bench: rails from 0.2 V, then 9,000 e pulses through both thresholds
+ophwin power-up bench: rails from 0.3 V, then 9,000 e pulses through both thresholds
 .include cells/ophwin_channel.spice
 .include benches/common/fixture.inc
 

@@ -117,6 +117,7 @@ Operating conditions
 Condition                                   Range                Note
 ==========================================  ===================  ===============================
 VDDP, VDDA, VDDD                            1.71 to 1.89 V       each rail on its own
+VDDP ripple and noise                       not rated            see below
 Temperature                                 0 to 70 C
 Strip capacitance                           3 pF
 Strip leakage                               0 to 1 nA            see the leakage table below
@@ -124,6 +125,10 @@ VBL                                         0.30 V
 VTHL, VTHH source impedance                 10 kohm, 2 pF        as in every bench
 Clock                                       20 MHz
 ==========================================  ===================  ===============================
+
+VDDP must be filtered. IN follows VDDP, so each step of VDDP reaches the input as a charge
+of 3 pF times the step (about 19 e per microvolt), and the specification's ripple row
+covers VDDA alone.
 
 Results
 -------
@@ -266,21 +271,24 @@ Channel
 
 Rows at one corner or with mismatch:
 
-==============================================  ========  ==========  ==================  ==========  ==================
-Figure                                          Limit     Value       Corner              View        Bench
-==============================================  ========  ==========  ==================  ==========  ==================
-Analog power, VDDP and VDDA, idle               1.3 mW    1.037 mW    tt                  extracted   power
-Low threshold dispersion, sigma of 30 samples   100 e     70.0 e      tt                  extracted   dispersion
-High threshold dispersion, sigma of 30 samples  100 e     77.7 e      tt                  extracted   dispersion
-Reset Isat, worst of 30 samples                 1.29 nA   1.438 nA    ss_cold             extracted   reset
-Counts with 100 pA of leakage, low / high       20 / 10   20 / 10     tt                  extracted   count_leakage_100p
-Counts with 500 pA of leakage, low / high       20 / 10   20 / 10     tt                  extracted   count_leakage_500p
-Power-up, baseline within 100 e of VBL          1,000 us  434 / 834   tt / ss_cold        extracted   powerup
-Power-up, one count on each discriminator       1 / 1     1 / 1       tt / ss_cold        extracted   powerup
-Lost low counts at 500 kHz, Poisson (stretch)   0         509 of 938  tt                  model       model_rate
-Logic bench failures                            0         0           Icarus and d_cosim  RTL, model  logic
-Unknown outputs after reset                     0         0           Icarus              RTL         logic
-==============================================  ========  ==========  ==================  ==========  ==================
+===============================================================================  ========  ==========  ==================  ==========  ==================
+Figure                                                                           Limit     Value       Corner              View        Bench
+===============================================================================  ========  ==========  ==================  ==========  ==================
+Analog power, VDDP and VDDA, idle                                                1.3 mW    1.037 mW    tt                  extracted   power
+Low threshold dispersion, sigma of 30 samples                                    100 e     70.0 e      tt                  extracted   dispersion
+High threshold dispersion, sigma of 30 samples                                   100 e     77.7 e      tt                  extracted   dispersion
+Reset Isat, worst of 30 samples                                                  1.29 nA   1.438 nA    ss_cold             extracted   reset
+Counts with 100 pA of leakage, low / high                                        20 / 10   20 / 10     tt                  extracted   count_leakage_100p
+Counts with 500 pA of leakage, low / high                                        20 / 10   20 / 10     tt                  extracted   count_leakage_500p
+Power-up from 0.3 V in 10 us, baseline within 100 e of VBL                       1,000 us  434 / 834   tt / ss_cold        extracted   powerup
+First 9,000 e pulse after the baseline settles, one count on each discriminator  1 / 1     1 / 1       tt / ss_cold        extracted   powerup
+Lost low counts at 500 kHz, Poisson (stretch)                                    0         509 of 938  tt                  model       model_rate
+Logic bench failures                                                             0         0           Icarus and d_cosim  RTL, model  logic
+Unknown outputs after reset                                                      0         0           Icarus              RTL         logic
+===============================================================================  ========  ==========  ==================  ==========  ==================
+
+While the baseline settles after power-up the discriminators fire several times, so the
+tester keeps GATE low for 1 ms after the rails are up.
 
 The ENC at typical also meets the 180 e stretch row, with 0.6 e to spare. The 500 kHz stretch row is not
 met: a Poisson train at that mean rate piles up pulses within the shaper's resolving

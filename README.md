@@ -7,7 +7,8 @@ charge-sensitive preamplifier with a continuous reset, a CR-(RC)^2 shaper of 0.8
 peaking with a baseline holder, two DC-coupled discriminators, two 16-bit window
 counters, a charge injector and a beta-multiplier bias reference. It runs from three
 rails (preamplifier VDDP, shaper-and-discriminator VDDA, logic VDDD), each 1.71 to
-1.89 V, over 0 to 70 C.
+1.89 V, over 0 to 70 C. VDDP must be filtered, because IN follows it: a step of VDDP
+reaches the input as 3 pF times the step, about 19 e per microvolt.
 
 ```
  strip 3 pF, 1 nA        VDDP                         VDDA                                   VDDD
@@ -79,8 +80,8 @@ ff_cold unless the row names fewer.
 | Holder overshoot after -3,000 e (own row) | 10% | 5.64% | ss_cold | extracted | overshoot | met |
 | Second of two code-15 strobes 1.7 ms apart (own row) | 0.99 to 1.01 | 0.9980 | ss_hot | extracted | injector | met |
 | Reset Isat, every mismatch sample (own row) | 1.29 nA | 1.438 nA | ss_cold, 30 samples | extracted | reset | met |
-| Power-up: baseline within 100 e of VBL (own row) | 1,000 us | 834 us | ss_cold | extracted | powerup | met |
-| Power-up: one count on each discriminator (own rows) | 1, 1 | 1, 1 | tt, ss_cold | extracted | powerup | met |
+| Power-up from 0.3 V in 10 us: baseline within 100 e of VBL (own row) | 1,000 us | 834 us | ss_cold | extracted | powerup | met |
+| Power-up: first 9,000 e pulse after the baseline settles, one count on each discriminator (own rows) | 1, 1 | 1, 1 | tt, ss_cold | extracted | powerup | met |
 | ENC at ff, 70 C, 1.71 V (own row, `ophwin_crossings.toml`) | 220 e | 190.8 e | ff_hot_low | extracted | noise | met |
 | ENC at ss, 0 C, 1.71 V, nominal passives (own row, `ophwin_crossings.toml`) | 220 e | 168.9 e | ss_cold_nominal | extracted | noise | met |
 | Preamplifier ENC alone (`ophwin_preamp.toml`) | 220 e | 176.5 e | ff_cold | extracted | noise (preamp_enc.sp) | met |
