@@ -173,7 +173,8 @@ build/reduced/%.spice: build/gds/%.gds signoff/%.toml ophwin/reduce.py
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI:
 # one run folder and one thread a run, JOBS runs at a time.
-CROSSINGS := ff_highpass_cold ss_lowpass_hot ff_hot_low ss_cold_nominal vddp_high_vdda_low vddp_low_vdda_high
+CROSSINGS := ff_highpass_cold ss_lowpass_hot ff_hot_low ss_cold_nominal vddp_high_vdda_low vddp_low_vdda_high \
+             tt_hot_vddp_high ff_cold_vddp_high
 CROSSING_BENCHES := startup noise linearity count injector stability ripple
 JOBS ?= 4
 
