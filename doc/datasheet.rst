@@ -37,7 +37,9 @@ shaper is DC-coupled, so 1 nA of leakage would move its output by about 9,200 e.
 the baseline with a slow loop that compares the output with VBL and feeds current into
 the summing node. It pulls down weakly while a pulse is above VBL, and a fast restore
 acts only more than 10 mV below VBL, so it follows the minima between pulses and not the
-pulse average.
+pulse average. Its output device and hold capacitor sit on VDDP, because the summing node
+rests one input VSG under VDDP and would leave a device on VDDA only 0.2 V with VDDP at
+1.89 V and VDDA at 1.71 V.
 
 Each discriminator is a pMOS pair with a gain of 4 followed by a comparator with 4 to
 8 mV of hysteresis. Its output is a VDDA-level logic signal. The counters take both
@@ -133,8 +135,8 @@ covers VDDA alone.
 Results
 -------
 
-The figures below come from the clean-clone CI run on commit 225a8c1 (``signoff run``
-on every configuration), unless a row names another run. "Extracted" means that the
+The figures below come from the sign-off run on commit f158259 (``make signoff``, which
+runs ``signoff run`` on every configuration), unless a row names another run. "Extracted" means that the
 preamplifier, the shaper and the injector are their reduced extractions (wiring
 capacitance, fingers and resistor segments merged) and the bias block and the
 discriminators are schematics. The corners are tt (27 C, 1.8 V), ss_hot (70 C, 1.71 V,
@@ -158,23 +160,23 @@ Channel
      - Bench
    * - ENC, 3 pF and 1 nA (e rms)
      - 220
-     - 179.4
-     - 190.5
-     - 174.8
-     - 171.2
+     - 178.7
+     - 189.8
+     - 174.0
+     - 170.5
      - extracted
      - noise
    * - Gain at the peak (uV/e)
      -
-     - 40.3
-     - 35.9
-     - 35.6
-     - 45.5
+     - 40.2
+     - 35.8
+     - 35.5
+     - 45.3
      - extracted
      - noise
    * - Peaking time (us)
      -
-     - 0.89
+     - 0.90
      - 1.12
      - 1.10
      - 0.70
@@ -182,10 +184,10 @@ Channel
      - noise
    * - Linearity, 1,000 to 12,000 e (% of 12,000 e)
      - 2
-     - 0.150
-     - 0.119
-     - 0.143
      - 0.156
+     - 0.122
+     - 0.132
+     - 0.160
      - extracted
      - linearity
    * - Low / high counts, 20 pulses of 8,450 and 9,540 e at 200 kHz
@@ -198,10 +200,10 @@ Channel
      - count
    * - Ripple, output movement (e)
      - 200
-     - 144.1
-     - 122.2
-     - 125.2
-     - 167.7
+     - 141.6
+     - 120.2
+     - 123.6
+     - 164.3
      - extracted
      - ripple
    * - Ripple, counts at a 1,500 e threshold
@@ -224,24 +226,32 @@ Channel
      - 0.99 to 1.01
      - 0.99998
      - 0.99802
-     - 0.99954
+     - 0.99953
      - 1.0000
      - extracted
      - injector
    * - Preamplifier phase margin (deg)
      - 60
-     - 108.4
-     - 106.1
-     - 104.0
-     - 109.4
+     - 107.9
+     - 105.1
+     - 104.3
+     - 109.7
+     - extracted
+     - stability
+   * - VIN_REP buffer phase margin (deg)
+     - 60
+     - 93.6
+     - 100.8
+     - 100.5
+     - 84.5
      - extracted
      - stability
    * - Shaper and holder phase margin, worst loop (deg)
      - 60
-     - 84.5
-     - 86.9
+     - 81.7
+     - 86.8
      - 78.0
-     - 78.5
+     - 73.8
      - extracted
      - stability
    * - Bias start-up to 2% (us)
@@ -254,18 +264,18 @@ Channel
      - startup
    * - Holder overshoot after -3,000 e (%)
      - 10
-     - 2.33
-     - 2.37
-     - 5.64
-     - 1.54
+     - 2.29
+     - 2.30
+     - 5.57
+     - 1.52
      - extracted
      - overshoot
    * - Model against transistors, worst peak error (%)
      - 3
-     - 0.520
-     - 0.515
+     - 0.539
+     - 0.494
      - 0.592
-     - 1.147
+     - 1.155
      - model
      - model
 
@@ -275,14 +285,14 @@ Rows at one corner or with mismatch:
 Figure                                                                           Limit     Value       Corner              View        Bench
 ===============================================================================  ========  ==========  ==================  ==========  ==================
 Analog power, VDDP and VDDA, idle                                                1.3 mW    1.037 mW    tt                  extracted   power
-Low threshold dispersion, sigma of 30 samples                                    100 e     70.0 e      tt                  extracted   dispersion
-High threshold dispersion, sigma of 30 samples                                   100 e     77.7 e      tt                  extracted   dispersion
-Reset Isat, worst of 30 samples                                                  1.29 nA   1.438 nA    ss_cold             extracted   reset
+Low threshold dispersion, sigma of 30 samples                                    100 e     67.2 e      tt                  extracted   dispersion
+High threshold dispersion, sigma of 30 samples                                   100 e     55.4 e      tt                  extracted   dispersion
+Reset Isat, worst of 30 samples                                                  1.29 nA   1.512 nA    ss_cold             extracted   reset
 Counts with 100 pA of leakage, low / high                                        20 / 10   20 / 10     tt                  extracted   count_leakage_100p
 Counts with 500 pA of leakage, low / high                                        20 / 10   20 / 10     tt                  extracted   count_leakage_500p
-Power-up from 0.3 V in 10 us, baseline within 100 e of VBL                       1,000 us  434 / 834   tt / ss_cold        extracted   powerup
+Power-up from 0.3 V in 10 us, baseline within 100 e of VBL                       1,000 us  434 / 830   tt / ss_cold        extracted   powerup
 First 9,000 e pulse after the baseline settles, one count on each discriminator  1 / 1     1 / 1       tt / ss_cold        extracted   powerup
-Lost low counts at 500 kHz, Poisson (stretch)                                    0         509 of 938  tt                  model       model_rate
+Lost low counts at 500 kHz, Poisson (stretch)                                    0         508 of 938  tt                  model       model_rate
 Logic bench failures                                                             0         0           Icarus and d_cosim  RTL, model  logic
 Unknown outputs after reset                                                      0         0           Icarus              RTL         logic
 ===============================================================================  ========  ==========  ==================  ==========  ==================
@@ -290,7 +300,7 @@ Unknown outputs after reset                                                     
 While the baseline settles after power-up the discriminators fire several times, so the
 tester keeps GATE low for 1 ms after the rails are up.
 
-The ENC at typical also meets the 180 e stretch row, with 0.6 e to spare. The 500 kHz stretch row is not
+The ENC at typical also meets the 180 e stretch row, with 1.3 e to spare. The 500 kHz stretch row is not
 met: a Poisson train at that mean rate piles up pulses within the shaper's resolving
 time, and the model counts about half of them (the count-rate curve below). A periodic
 500 kHz train loses no count at tt.
@@ -351,7 +361,7 @@ configuration. doc/layout.rst describes each floorplan.
 Cell          Size                    Area
 ============  ======================  ==========
 Preamplifier  276 um by 276 um        76,408 um2
-Shaper        about 125 um by 591 um  74,087 um2
+Shaper        about 120 um by 592 um  71,157 um2
 Injector      82.4 um by 86.4 um      7,123 um2
 ============  ======================  ==========
 
@@ -375,32 +385,32 @@ discriminators with hysteresis. The model bench takes its parameters at each cor
 block runs on the same netlists and compares the model with the transistor channel on
 the peaks of charges from 1,000 to 12,000 e.
 
-The parameters that the model bench found at each corner (model bench in the CI run,
+The parameters that the model bench found at each corner (model bench in that run,
 blocks extracted as above):
 
-=========================================  ======  ======  =======  =======
-Parameter                                  tt      ss_hot  ss_cold  ff_cold
-=========================================  ======  ======  =======  =======
-Reset Isat (nA)                            2.040   1.752   1.603    2.482
-Feedback capacitance, charge over step     138.2   140.5   141.2    147.7
+======================================  =====  ======  =======  =======
+Parameter                               tt     ss_hot  ss_cold  ff_cold
+======================================  =====  ======  =======  =======
+Reset Isat (nA)                         2.040  1.752   1.603    2.482
+Feedback capacitance, charge over step  138.2  140.5   141.2    147.7
 (fF)
-Pole-zero ratio                            19.32   19.37   19.46    19.17
-Preamplifier pole (ns)                     47.4    52.1    49.8     43.2
-Shaper gain per summing-node electron      2.092   1.849   1.833    2.387
+Pole-zero ratio                         19.31  19.37   19.46    19.18
+Preamplifier pole (ns)                  47.3   52.0    49.7     43.1
+Shaper gain per summing-node electron   2.090  1.847   1.831    2.384
 (uV)
-Shaper pole, three equal poles (us)        0.392   0.497   0.487    0.304
-Baseline offset (mV)                       0.10    0.23    0.53     -0.30
-Holder device slope (mV)                   164     195     181      136
-Restore current, largest (nA)              6.36    4.85    10.6     6.00
-Discriminator offset (mV)                  -0.14   -0.14   -0.20    -0.14
-Discriminator hysteresis (mV)              0.90    1.00    0.78     0.85
-Injector step (e)                          751.6   925.6   901.9    609.4
-Gain at the strip, model (uV/e)            40.31   35.74   35.60    45.59
-Gain at the strip, transistors (uV/e)      40.31   35.89   35.62    45.44
-Worst peak error (%)                       0.520   0.515   0.592    1.147
-=========================================  ======  ======  =======  =======
+Shaper pole, three equal poles (us)     0.391  0.496   0.487    0.301
+Baseline offset (mV)                    0.10   0.23    0.53     -0.30
+Holder device slope (mV)                164    195     181      136
+Restore current, largest (nA)           6.37   4.87    10.6     6.02
+Discriminator offset (mV)               -0.14  -0.14   -0.20    -0.14
+Discriminator hysteresis (mV)           0.90   1.00    0.78     0.85
+Injector step (e)                       751.6  925.6   901.9    609.4
+Gain at the strip, model (uV/e)         40.26  35.71   35.56    45.53
+Gain at the strip, transistors (uV/e)   40.26  35.85   35.58    45.38
+Worst peak error (%)                    0.539  0.494   0.592    1.155
+======================================  =====  ======  =======  =======
 
-The model's three equal shaper poles peak at 0.84 us at tt against 0.89 us on
+The model's three equal shaper poles peak at 0.84 us at tt against 0.90 us on
 transistors, so the model is meant for amplitudes, counts and rates, and its pulse
 shape is close but not exact. The holder's pull-down, time-out, floor and restore lag
 are design values, not measured.

@@ -501,3 +501,31 @@ waveforms. Four findings came back.
        channel or block benches replaced are removed.
      - ``make bring-up`` at tt on 4e63ad1: all six run and print their figures
        (20 s of CPU).
+
+Later findings
+--------------
+
+Two faults came to light after that review, in a ripple run at a crossing of the rails
+and in a loop that no bench had opened.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 29 29
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - major
+     - Ripple moved the output by 518 e at ff, 70 C, VDDP 1.89 V, VDDA 1.71 V, because
+       the holder's stack on VDDA ran in triode.
+     - Stack, replica and hold capacitor on VDDP.
+     - Crossings ripple rows, 158.1 e on f158259.
+   * - E2
+     - major
+     - The VIN_REP buffer's loop kept 19.8 to 34.6 deg, because its Miller capacitor had
+       no zero resistor.
+     - 19 kohm in series with the capacitor, and the buffer's gate as a port.
+     - ``buffer_stability`` row, 84.5 deg or more on f158259.

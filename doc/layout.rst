@@ -53,6 +53,7 @@ five regions, each in a tap ring of its own, stacked from the bottom:
 Region                    Contents
 ========================  ==============================================================
 Resistors and MIM         bias filter resistors, degeneration resistors, CREF, CMILLER
+                          and its zero resistor XRZ
 nMOS capacitors           XCVBN, XCVCASN
 nMOS                      sinks and cascodes, buffer pair, tail and sink, NREF divider
 Mf array and Cf array     Mf, Mpz and replica units; Cf and Cpz units
@@ -140,7 +141,7 @@ Checks
 ~~~~~~
 
 ``signoff run signoff/ophwin_preamp.toml --only drc,lvs,pex`` passes: both DRC decks with
-no marker, LVS matched, and pex with 5,076 fF of wiring capacitance in total.
+no marker, LVS matched, and pex with 5,035 fF of wiring capacitance in total.
 
 XCPB, the load gate filter's MOS capacitor, has its gate bar on PBF, which the PBF spine
 reaches at its top end after passing the loads' gate line. Its six fingers have every
@@ -148,19 +149,18 @@ source and drain column strapped to VDDP on metal2.
 
 The locked row preamp_enc runs on the extracted netlist (capacitance only) through
 signoff/ophwin_preamp.toml, with the shaper's schematic as its load. The whole
-configuration passes (``signoff run signoff/ophwin_preamp.toml``, with the holder's
-devices in L = 10 and L = 5 units):
+configuration passes (sign-off run on commit f158259):
 
 =========  =============
 Corner     ENC (e)
 =========  =============
-tt         170.3
-ss_hot     169.9
-ss_cold    155.0
-ff_cold    176.5
+tt         174.6
+ss_hot     174.1
+ss_cold    158.8
+ff_cold    180.9
 =========  =============
 
-The limit is 220 e. The preamplifier's own devices give 126 to 143 e of it over the
+The limit is 220 e. The preamplifier's own devices give 126 to 151 e of it over the
 corners and the leakage's shot noise 82 e.
 
 Shaper
@@ -169,10 +169,10 @@ Shaper
 .. image:: ophwin_shaper_layout.png
    :width: 150
 
-The cell is about 125 um by 591 um inside a p-tap guard ring on VSSA. The
+The cell is about 120 um by 592 um inside a p-tap guard ring on VSSA. The
 script is layout/ophwin_shaper.tcl. Devices sit in 25 rows, each with its tap rail
 underneath (a p-tap on VSSA under nMOS, an n-tap on VDDA under pMOS inside the row's
-n-well). Sources on a supply drop to the rail on metal1. Every other pin leaves on a
+n-well, or on VDDP in the hold-gate row). Sources on a supply drop to the rail on metal1. Every other pin leaves on a
 metal2 stub, sources and drains downward and gates upward, into the channel between two
 rows, where each net has one horizontal metal3 track. A net that has tracks in more than
 one channel is joined by a vertical metal2 spine in the 14 lanes at the left edge. Metal4
@@ -206,15 +206,15 @@ Holder
 
 The holder has a region of its own at the end of the script. Its rows are listed as
 plain device lists, so that a resized device is one edited line. The hold node is the top
-plate of XCH. XDN2, XSS and XPM drive it from the row above XCH, and the four XMH units and the
-floor device XCA take it from the row below. The plate leaves XCH both upwards and
-downwards, so hold is two metal3 tracks (28 um above XCH, 34 um below) joined through
-the plate, with no spine. The detector outputs and the time-out logic (quiet, busy, late,
+plate of XCH. XDN2, XSS and XPM drive it from the row above XCH, and the four XMH units
+and the floor device XCA take it from the row below. That row's n-well is on VDDP, and
+so is the bottom plate of XCH, which leaves downwards to the VDDP spine. The top plate
+leaves XCH both upwards and downwards, so hold is two metal3 tracks joined through the
+plate, with no spine. The detector outputs and the time-out logic (quiet, busy, late,
 lateb, ready) sit three rows below XCH, and only ready comes up, on a spine at the left
 edge, to the gate of XSR.
-In the extracted netlist hold couples 0.05 fF to ready (the gate contact of XSR beside its
-own drain) and nothing to quiet, late, lateb or busy. Its largest signal couplings are
-1.9 fF to hr, 1.3 fF to sc and 0.6 fF to ct.
+In the extracted netlist hold's largest signal couplings are 2.6 fF to hr, 1.3 fF to sc
+and 0.3 fF to dn.
 
 XCA is a pMOS with its drain on VSSA. That drain leaves on a stub like any other pin and
 runs on its own metal3 track to the left side of the holder ring.
@@ -252,25 +252,25 @@ Checks
 ~~~~~~
 
 ``signoff run signoff/ophwin_shaper.toml`` passes DRC with both decks (0 markers), LVS,
-PEX and its ripple row, and ends in SIGNOFF PASS. The cell measures 74,087 um2 (figure
-ophwin_shaper.area_um2). Total extracted wiring capacitance is 2,799 fF (figure
+PEX and its ripple row, and ends in SIGNOFF PASS. The cell measures 71,157 um2 (figure
+ophwin_shaper.area_um2). Total extracted wiring capacitance is 2,821 fF (figure
 ophwin_shaper.wiring_fF), of which 443 fF is the metal4 over metal3 capacitance of XCH.
 Magic extracts that capacitance in parallel with every MIM device: on XC1, XC2A and XC2B
 it is 16.7 fF each. The three stage capacitors are drawn 13 um a side, trimmed on this
 extraction for the shaper's gain and peaking (design notes, "Extracted shaper slower
-than its schematic"). Apart from that, SUM couples 0.24 fF to VDDA, 0.22 fF to mk2,
-0.20 fF to ct and 0.15 fF to IB_SHP, and its other 60 fF go to VSSA. The hold node's
-largest signal couplings are 1.9 fF to hr, 1.3 fF to sc and 0.6 fF to ct.
+than its schematic"). Apart from that, SUM couples 0.33 fF to ct, 0.30 fF to VDDP,
+0.22 fF to mk2 and 0.15 fF to IB_SHP, and its other 59 fF go to VSSA.
 
-The shaper_ripple row on the extracted netlist (capacitance only), from that run:
+The shaper_ripple row on the extracted netlist (capacitance only), from the sign-off run
+on commit f158259:
 
 =========  ===================  =====================  ======================
 Corner     Shift (e)            Gain (uV/e)            Output at rest (V)
 =========  ===================  =====================  ======================
-tt         137.7                41.8                   0.3001
-ss_hot     120.6                36.9                   0.3002
-ss_cold    126.4                36.6                   0.3005
-ff_cold    157.3                47.7                   0.2997
+tt         141.9                41.9                   0.3001
+ss_hot     123.9                37.0                   0.3002
+ss_cold    126.9                36.7                   0.3005
+ff_cold    159.6                47.8                   0.2997
 =========  ===================  =====================  ======================
 
 The limit is 200 e. The bench feeds the summing node from ideal sources in place of the

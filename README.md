@@ -33,7 +33,7 @@ sky130_fd_sc_hd. A Verilog-A model of the channel (`model/`, compiled with OpenV
 takes its parameters from block runs at each corner and carries the long records.
 Every row of the specification is met at every corner, except the stretch row on lost
 counts at 500 kHz. The reset's Isat row holds on signoff's own mismatch draw and on
-two others at ss_cold (worst of 90 samples 1.419 nA). The 1 ms pulse train still moves
+two others at ss_cold (worst of 90 samples 1.423 nA). The 1 ms pulse train still moves
 the baseline by more than the 100 e target after 50 pulses (`holder_rate` in
 `signoff/pending`). `signoff/pending`
 lists every open item with its measured value, and CI prints it. The datasheet is
@@ -41,8 +41,8 @@ lists every open item with its measured value, and CI prints it. The datasheet i
 
 ## Results
 
-Every figure below comes from one clean-clone CI run (`bash .ci/run` on commit
-225a8c1, `signoff run` on every configuration). In the channel's rows the preamplifier,
+Every figure below comes from one sign-off run (`make signoff` on commit f158259, whose
+circuits are those of 714a6e1, `signoff run` on every configuration, as CI runs it). In the channel's rows the preamplifier,
 the shaper and the injector are their reduced extractions (wiring capacitance, fingers
 and resistor segments merged) and the bias block and the discriminators are schematics
 ("extracted" below; signoff's own table calls these rows "on the schematic", because two
@@ -53,39 +53,41 @@ ff_cold unless the row names fewer.
 
 | Row | Limit | Worst | Where | View | Bench | Status |
 |---|---|---|---|---|---|---|
-| ENC, 3 pF and 1 nA | 220 e | 190.5 e | ss_hot | extracted | noise | met |
-| ENC at typical (stretch) | 180 e | 179.4 e | tt | extracted | noise | met |
-| Shaper linearity, 1,000 to 12,000 e | 2% | 0.156% | ff_cold | extracted | linearity | met |
+| ENC, 3 pF and 1 nA | 220 e | 189.8 e | ss_hot | extracted | noise | met |
+| ENC at typical (stretch) | 180 e | 178.7 e | tt | extracted | noise | met |
+| Shaper linearity, 1,000 to 12,000 e | 2% | 0.160% | ff_cold | extracted | linearity | met |
 | Low counts, 20 pulses of 8,450 and 9,540 e at 200 kHz | 20 | 20 | every corner | extracted | count | met |
 | High counts, same pulses | 10 | 10 | every corner | extracted | count | met |
 | Low and high counts with 100 pA of leakage (own rows) | 20, 10 | 20, 10 | tt | extracted | count_leakage_100p | met |
 | Low and high counts with 500 pA of leakage (own rows) | 20, 10 | 20, 10 | tt | extracted | count_leakage_500p | met |
-| Low threshold dispersion | 100 e rms | 70.0 e | tt, 30 samples | extracted | dispersion | met |
-| High threshold dispersion | 100 e rms | 77.7 e | tt, 30 samples | extracted | dispersion | met |
-| Ripple, output movement | 200 e | 167.8 e | ff_cold | extracted | ripple | met |
+| Low threshold dispersion | 100 e rms | 67.2 e | tt, 30 samples | extracted | dispersion | met |
+| High threshold dispersion | 100 e rms | 55.4 e | tt, 30 samples | extracted | dispersion | met |
+| Ripple, output movement | 200 e | 164.3 e | ff_cold | extracted | ripple | met |
 | Ripple, counts at 1,500 e | 0 | 0 | every corner | extracted | ripple | met |
 | Injector, deviation from best line | 120 e | 2.4 e | ss_hot | extracted | injector | met |
 | Analog power | 1.3 mW | 1.04 mW | tt | extracted | power | met |
-| Preamplifier phase margin | 60 deg | 104.0 deg | ss_cold | extracted | stability | met |
-| Shaper and holder phase margin | 60 deg | 78.0 deg | ss_cold | extracted | stability | met |
+| Preamplifier phase margin | 60 deg | 104.3 deg | ss_cold | extracted | stability | met |
+| Shaper and holder phase margin | 60 deg | 73.8 deg | ff_cold | extracted | stability | met |
+| VIN_REP buffer phase margin (own row) | 60 deg | 84.5 deg | ff_cold | extracted | stability | met |
 | Bias start-up to 2% | 50 us | 24.6 us | ss_cold | extracted | startup | met |
-| Model against transistors, worst peak error | 3% | 1.15% | ff_cold | model | model | met |
-| Lost low counts at 500 kHz, Poisson (stretch) | 0 | 509 of 938 | tt | model | model_rate | not met (pile-up) |
+| Model against transistors, worst peak error | 3% | 1.16% | ff_cold | model | model | met |
+| Lost low counts at 500 kHz, Poisson (stretch) | 0 | 508 of 938 | tt | model | model_rate | not met (pile-up) |
 | Logic bench failures (counters and sequencer in Icarus, and around the model in d_cosim) | 0 | 0 | tt | RTL | logic | met |
 | Unknown outputs after reset | 0 | 0 | Icarus | RTL | logic | met |
 | Setup slack, slow and fast, 5% derate | 0 ns | 33.54 ns | slow | routed | flow | met |
 | Hold slack, slow and fast, 5% derate | 0 ns | 0.123 ns | fast | routed | flow | met |
 | Derate in the flow's timing | 5% | 5% | | routed | flow | met |
 | Detailed-routing violations | 0 | 0 | | routed | flow | met |
-| Holder overshoot after -3,000 e (own row) | 10% | 5.64% | ss_cold | extracted | overshoot | met |
+| Holder overshoot after -3,000 e (own row) | 10% | 5.57% | ss_cold | extracted | overshoot | met |
 | Second of two code-15 strobes 1.7 ms apart (own row) | 0.99 to 1.01 | 0.9980 | ss_hot | extracted | injector | met |
-| Reset Isat, every mismatch sample (own row) | 1.29 nA | 1.438 nA | ss_cold, 30 samples | extracted | reset | met |
-| Power-up from 0.3 V in 10 us: baseline within 100 e of VBL (own row) | 1,000 us | 834 us | ss_cold | extracted | powerup | met |
+| Reset Isat, every mismatch sample (own row) | 1.29 nA | 1.512 nA | ss_cold, 30 samples | extracted | reset | met |
+| Power-up from 0.3 V in 10 us: baseline within 100 e of VBL (own row) | 1,000 us | 830 us | ss_cold | extracted | powerup | met |
 | Power-up: first 9,000 e pulse after the baseline settles, one count on each discriminator (own rows) | 1, 1 | 1, 1 | tt, ss_cold | extracted | powerup | met |
-| ENC at ff, 70 C, 1.71 V (own row, `ophwin_crossings.toml`) | 220 e | 190.8 e | ff_hot_low | extracted | noise | met |
-| ENC at ss, 0 C, 1.71 V, nominal passives (own row, `ophwin_crossings.toml`) | 220 e | 168.9 e | ss_cold_nominal | extracted | noise | met |
-| Preamplifier ENC alone (`ophwin_preamp.toml`) | 220 e | 176.5 e | ff_cold | extracted | noise (preamp_enc.sp) | met |
-| Shaper ripple shift alone (`ophwin_shaper.toml`) | 200 e | 162 e | ff_cold | extracted | ripple (shaper_ripple.sp) | met |
+| ENC at ff, 70 C, 1.71 V (own row, `ophwin_crossings.toml`) | 220 e | 190.1 e | ff_hot_low | extracted | noise | met |
+| ENC at ss, 0 C, 1.71 V, nominal passives (own row, `ophwin_crossings.toml`) | 220 e | 168.6 e | ss_cold_nominal | extracted | noise | met |
+| Ripple, output movement and counts, at ff, 70 C, VDDP 1.89 V, VDDA 1.71 V (own rows, `ophwin_crossings.toml`) | 200 e, 0 | 158.1 e, 0 | vddp_high_vdda_low | extracted | ripple | met |
+| Preamplifier ENC alone (`ophwin_preamp.toml`) | 220 e | 180.9 e | ff_cold | extracted | noise (preamp_enc.sp) | met |
+| Shaper ripple shift alone (`ophwin_shaper.toml`) | 200 e | 159.6 e | ff_cold | extracted | ripple (shaper_ripple.sp) | met |
 | Injector INL alone (`ophwin_injector.toml`) | 120 e | 2.5 e | ss_hot | extracted | injector (injector_inl.sp) | met |
 
 The three drawn blocks are DRC-clean (Magic's full deck in their scripts and signoff's
@@ -101,28 +103,29 @@ Other figures that the same run prints (channel, extracted as above, unless name
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Gain at the peak (uV/e) | 40.3 | 35.9 | 35.6 | 45.5 |
-| Peaking time (us) | 0.89 | 1.12 | 1.10 | 0.70 |
-| ENC, preamplifier (extracted, as a whole) (e) | 142.7 | 147.3 | 129.4 | 141.3 |
-| ENC, strip leakage (e) | 77.1 | 86.8 | 87.0 | 67.3 |
-| ENC, shaper (extracted, as a whole) (e) | 64.4 | 73.3 | 66.2 | 58.5 |
-| ENC, bias (e) | 41.6 | 41.0 | 43.2 | 37.4 |
-| ENC, the rest (e) | 2.4 | 2.7 | 2.1 | 2.4 |
+| Gain at the peak (uV/e) | 40.2 | 35.8 | 35.5 | 45.3 |
+| Peaking time (us) | 0.90 | 1.12 | 1.10 | 0.70 |
+| ENC, preamplifier (extracted, as a whole) (e) | 142.7 | 147.2 | 129.4 | 141.2 |
+| ENC, strip leakage (e) | 76.0 | 85.8 | 86.0 | 66.3 |
+| ENC, shaper (extracted, as a whole) (e) | 64.2 | 73.2 | 66.0 | 58.2 |
+| ENC, bias (e) | 40.8 | 40.3 | 42.4 | 36.6 |
+| ENC, the rest (e) | 2.4 | 2.7 | 2.1 | 2.5 |
 | Reset Isat (nA) | 2.01 | 1.66 | 1.62 | 2.54 |
-| Preamplifier ENC alone, its own bench (e) | 174.7 | 174.3 | 158.9 | 181.0 |
-| Baseline before pulse 1 / 5 / 10 / 20 of the count bench (e) | -1 / -28 / -42 / -66 | -2 / +60 / +40 / +27 | -1 / +48 / +22 / -5 | -2 / -30 / -38 / -52 |
-| Ripple, output movement (e) | 144 | 122 | 125 | 168 |
-| Shaper's own ripple shift, its own bench (e) | 144 | 125 | 128 | 162 |
-| Preamplifier crossover / closed-loop bandwidth (MHz) | 4.58 / 2.61 | 4.76 / 2.88 | 6.47 / 3.28 | 4.13 / 2.43 |
-| Stage 1 / 2a / 2b margin (deg) | 89.1 / 84.5 / 89.2 | 88.5 / 90.6 / 92.7 | 87.0 / 89.2 / 96.1 | 88.4 / 78.5 / 83.5 |
-| Holder margin at rest / 10 / 20 mV below VBL (deg) | 85.4 / 87.5 / 88.0 | 86.9 / 87.7 / 88.0 | 78.0 / 83.9 / 85.3 | 86.6 / 88.2 / 88.6 |
-| Preamplifier rise, 10 to 90% (ns), overshoot | 172, 0 | 180, 0 | 185, 0 | 180, 0 |
-| Shaper undershoot after 9,000 e (%), zero crossings | 0.24, 0 | 0.19, 0 | 0.18, 0 | 0.21, 0 |
-| Holder overshoot after -3,000 e (%) | 2.3 | 2.4 | 5.6 | 1.5 |
+| Preamplifier ENC alone, its own bench (e) | 174.6 | 174.1 | 158.8 | 180.9 |
+| Baseline before pulse 1 / 5 / 10 / 20 of the count bench (e) | -2 / -22 / -35 / -63 | -2 / +63 / +44 / +31 | -2 / +51 / +26 / -1 | -2 / -30 / -38 / -51 |
+| Ripple, output movement (e) | 142 | 120 | 124 | 164 |
+| Shaper's own ripple shift, its own bench (e) | 142 | 124 | 127 | 160 |
+| Preamplifier crossover / closed-loop bandwidth (MHz) | 4.67 / 2.59 | 4.79 / 2.90 | 6.22 / 3.36 | 4.16 / 2.43 |
+| VIN_REP buffer crossover (MHz) / margin (deg) | 6.21 / 93.6 | 5.16 / 100.8 | 5.08 / 100.5 | 7.41 / 84.5 |
+| Stage 1 / 2a / 2b margin (deg) | 88.9 / 81.7 / 90.0 | 88.4 / 88.3 / 93.4 | 86.9 / 90.5 / 96.8 | 88.0 / 73.8 / 84.6 |
+| Holder margin at rest / 10 / 20 mV below VBL (deg) | 85.4 / 87.5 / 88.0 | 86.8 / 87.7 / 88.0 | 78.0 / 83.9 / 85.3 | 86.6 / 88.2 / 88.6 |
+| Preamplifier rise, 10 to 90% (ns), overshoot | 177, 0 | 184, 0 | 189, 0 | 179, 0 |
+| Shaper undershoot after 9,000 e (%), zero crossings | 0.24, 0 | 0.20, 0 | 0.19, 0 | 0.21, 0 |
+| Holder overshoot after -3,000 e (%) | 2.3 | 2.3 | 5.6 | 1.5 |
 | Injector charge per step (e) | 752 | 926 | 902 | 609 |
 | Injector step, 0 to 70 C (ppm/C) | 376 | 371 | 371 | 435 |
 | Charge in the 2 us after a falling strobe (e) | -33 | -29 | -30 | -38 |
-| Power-up: baseline settled (us) | 434 | | 834 | |
+| Power-up: baseline settled (us) | 434 | | 830 | |
 
 The ENC groups are ngspice's per-device noise summed by block. The extracted
 preamplifier's and shaper's devices carry the extractor's numbers, so each is one group;
@@ -167,7 +170,7 @@ channel as above or on the model where named:
 | `make scurve` | 9391f93 | model: gain (uV/e), offset (mV), noise (e) from the erfc fits | 40.28, 0.09, 174.4 | | | |
 | `make rate` | code of 582b2b1 | model: paralysable dead time (us), rate at 10% loss (kHz) | 1.52, 69 | | | |
 | `make model-speed` | code of 582b2b1 | CPU of the count bench over that of the model on its 20 pulses | 897 | | | |
-| `signoff sim ... reset --samples 30` | circuits of 225a8c1 (signoff's draw from its CI run) | reset Isat at ss_cold, mean / sigma / worst of 30 (nA), signoff's draw, seed 2, seed 3 | | | 1.603 / 0.072 / 1.438, 1.574 / 0.069 / 1.448, 1.616 / 0.076 / 1.419 | |
+| `signoff sim ... reset --samples 30` | f158259 (signoff's draw from its sign-off run) | reset Isat at ss_cold, mean / sigma / worst of 30 (nA), signoff's draw, seed 2, seed 3 | | | 1.617 / 0.067 / 1.512, 1.588 / 0.084 / 1.423, 1.610 / 0.069 / 1.456 | |
 | `make train-500k` | 225a8c1 | low edges for the first / last 200 of 500 pulses at 500 kHz | | | 33 / 0 | |
 | `make train-500k` | 225a8c1 | output swing of the first / last pulses (e) | | | 6,292 / 3,232 | |
 
