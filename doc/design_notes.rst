@@ -121,10 +121,11 @@ VIN_REP buffer without a compensation zero
    at tt and 34.6 at ss_cold, at 4.2 to 6.9 MHz. Nothing offset the output node's pole,
    and the capacitor's feed-forward path added a right-half-plane zero. A res_high_po of
    W = 0.69 um and L = 40 um (19 kohm at tt) in series with the capacitor gives 84.5, 93.6,
-   100.5 and 100.8 deg at ff_cold, tt, ss_cold and ss_hot (signoff sim, stability bench,
-   extracted). On the netlist, 10 um gave 40 deg at ff_cold and 60 um gave 59 deg, as the
+   100.5 and 100.8 deg at ff_cold, tt, ss_cold and ss_hot (signoff sim on 714a6e1,
+   stability bench, extracted). On the netlist, 10 um gave 40 deg at ff_cold and 60 um gave 59 deg, as the
    crossover then moved up to 14 MHz. Stage 2a's margin, whose input pair sits on VIN_REP,
-   fell from 78.4 to 73.8 deg at ff_cold, and the ENC at tt did not move (178.7 e).
+   fell from 78.4 to 73.8 deg at ff_cold, and the ENC at tt is 178.7 e (sign-off run on
+   f158259).
 
 Shaper
 ------
@@ -224,7 +225,7 @@ Holder output stack starved at VDDP high and VDDA low
    pair XCA and XCB and the bottom plate of XCH on VDDP, which sets the summing node's
    level, so the stack keeps at least 0.38 V at every corner and rail. The ripple then
    moves the extracted channel's output by 158.5 e at that corner and 141.7 e at tt, and
-   the ENC at tt is 178.8 e (signoff sim, ripple and noise benches).
+   the ENC at tt is 178.8 e (signoff sim on 90a1af7, ripple and noise benches).
 
 Discriminator
 -------------
