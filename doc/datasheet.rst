@@ -461,9 +461,9 @@ counted. Poisson arrivals fit a paralysable dead time of 1.52 us (4.4% rms, agai
 only 40 e above the 9,000 e pulse.
 
 At ss_cold the reset's Isat (1.60 nA in the model bench) is under the 1.72 nA of 1 nA of leakage and
-9,000 e at 500 kHz. On transistors (``make train-500k`` on commit 225a8c1, extracted, a
+9,000 e at 500 kHz. On transistors (``make train-500k`` on commit a54279e, extracted, a
 periodic train for 1 ms) the low discriminator fires only 33 times in the first 200
-pulses and not once in the last 200. The output's swing falls from 6,292 e over the
+pulses and not once in the last 200. The output's swing falls from 6,288 e over the
 first pulses (40 to 50 us) to 3,232 e over the last, as the reset saturates. The bench
 does not separate pile-up from the reset's share in the first 200. The model keeps counting every
 pulse there, with pulses about 20% smaller on its soft output clamp, so it is

@@ -146,14 +146,14 @@ That CI run took 58.1 CPU-minutes (user plus sys: 3,403 s and 80 s) and 11.7 min
 times that. Earlier runs on the same machine that day took 16.8 times (935f18e) and
 13.8 times (2e4255c) their `make count`. The flow runs on two threads, and CI runs with one BLAS thread, because
 more threads only added CPU time there (design notes, CI over its CPU budget). Runs
-outside CI, on the channel as above (`make train` on commit e01460d, whose circuits are
-those of f5c42d0):
+outside CI, on the channel as above (`make train` on commit a54279e, whose circuits are
+those of 714a6e1):
 
 | Run | Figure | tt | ss_hot |
 |---|---|---|---|
-| `make train` | baseline before pulse 5 of a 1 ms train at 200 kHz (e) | -38 | +22 |
-| `make train` | baseline before pulse 50 (e) | -111 | -45 |
-| `make train` | baseline before pulse 199 (e) | -128 | -179 |
+| `make train` | baseline before pulse 5 of a 1 ms train at 200 kHz (e) | -26 | +24 |
+| `make train` | baseline before pulse 50 (e) | -111 | -39 |
+| `make train` | baseline before pulse 199 (e) | -128 | -177 |
 
 The train's target is 100 e at every recorded pulse, which the present holder misses
 at pulses 50 and 199 (`holder_rate` in the pending list). The crossings of the
@@ -166,13 +166,13 @@ channel as above or on the model where named:
 | `make leakage-step` | 37afb76 | baseline 5 us after a 0 to 1 nA step (e) | +7,833 | | +9,691 | |
 | `make leakage-step` | 37afb76 | last pulse read more than 500 e off, after the step (us) | 95 | | 95 | |
 | `make holder-trip` | code of 582b2b1 | detector trip less rest, mean / sigma / worst of 30 (mV) | 15.7 / 2.9 / 9.6 | | 14.4 / 3.1 / 7.6 | |
-| `make holder-overload` | code of 582b2b1 | recovery within 100 e after 500 us held high (us) | 786 | | 400 | |
+| `make holder-overload` | a54279e | recovery within 100 e after 500 us held high (us) | 786 | | 400 | |
 | `make scurve` | 9391f93 | model: gain (uV/e), offset (mV), noise (e) from the erfc fits | 40.28, 0.09, 174.4 | | | |
 | `make rate` | code of 582b2b1 | model: paralysable dead time (us), rate at 10% loss (kHz) | 1.52, 69 | | | |
 | `make model-speed` | code of 582b2b1 | CPU of the count bench over that of the model on its 20 pulses | 897 | | | |
 | `signoff sim ... reset --samples 30` | f158259 (signoff's draw from its sign-off run) | reset Isat at ss_cold, mean / sigma / worst of 30 (nA), signoff's draw, seed 2, seed 3 | | | 1.617 / 0.067 / 1.512, 1.588 / 0.084 / 1.423, 1.610 / 0.069 / 1.456 | |
-| `make train-500k` | 225a8c1 | low edges for the first / last 200 of 500 pulses at 500 kHz | | | 33 / 0 | |
-| `make train-500k` | 225a8c1 | output swing of the first / last pulses (e) | | | 6,292 / 3,232 | |
+| `make train-500k` | a54279e | low edges for the first / last 200 of 500 pulses at 500 kHz | | | 33 / 0 | |
+| `make train-500k` | a54279e | output swing of the first / last pulses (e) | | | 6,288 / 3,232 | |
 
 No run failed. The first S-curve runs stopped on their own coverage check (code 1's
 scan reached only 2.6 sigma beyond its 50% point) until the scan span was widened and
@@ -180,11 +180,12 @@ windows that open with the discriminator high were counted as fired. The holder-
 bench draws its samples with seed 1. The holder-overload bench shows that the strong
 pull-down's floor does not stop the hold node (`holder_review` in the pending list).
 At 500 kHz and ss_cold the transistor channel piles up and then stops counting as the
-reset saturates, while the model keeps counting (`isat_500khz`). The leakage, 500 kHz
-and reset records were rerun after the reset's Isat was raised by 10% (225a8c1). The
-S-curve scan (9391f93) and the other scan, rate and holder records (code of 582b2b1)
-predate that change, and the S-curve's noise source was scaled to the ENC of that time
-(175.6 e at tt, now 179.4 e).
+reset saturates, while the model keeps counting (`isat_500khz`). The train, 500 kHz,
+holder-overload and reset records were rerun on the present circuits, after the holder's
+output stack moved to VDDP and the VIN_REP buffer got its zero resistor (714a6e1). The
+leakage records (225a8c1 and 37afb76), the S-curve scan (9391f93) and the other scan,
+rate and holder records (code of 582b2b1) predate those changes, and the S-curve's noise
+source was scaled to the ENC of its time (175.6 e at tt, now 178.7 e).
 
 ## Tools and set-up
 
