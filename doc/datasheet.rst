@@ -298,7 +298,9 @@ Unknown outputs after reset                                                     
 ===============================================================================  ========  ==========  ==================  ==========  ==================
 
 While the baseline settles after power-up the discriminators fire several times, so the
-tester keeps GATE low for 1 ms after the rails are up.
+tester keeps GATE low for 1 ms after the rails are up. In the power-up bench of the run
+above, with thresholds at 2,000 and 6,000 e, the low and high discriminators give 5 and 4
+edges at tt and 8 and 10 at ss_cold before the baseline settles, against 1 and 3 pulses.
 
 The ENC at typical also meets the 180 e stretch row, with 1.3 e to spare. The 500 kHz stretch row is not
 met: a Poisson train at that mean rate piles up pulses within the shaper's resolving
