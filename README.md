@@ -42,8 +42,9 @@ lists every open item with its measured value, and CI prints it. The datasheet i
 ## Results
 
 Every figure below comes from one sign-off run (`make signoff` on commit f158259, whose
-circuits are those of 714a6e1, `signoff run` on every configuration, as CI runs it). In the channel's rows the preamplifier,
-the shaper and the injector are their reduced extractions (wiring capacitance, fingers
+circuits are those of 714a6e1, `signoff run` on every configuration, as CI runs it). The
+clean-clone CI run on commit 630bd23 printed the same figures. In the channel's rows the
+preamplifier, the shaper and the injector are their reduced extractions (wiring capacitance, fingers
 and resistor segments merged) and the bias block and the discriminators are schematics
 ("extracted" below; signoff's own table calls these rows "on the schematic", because two
 of the five cells are). The block rows run on the block's own extraction. The model
@@ -140,11 +141,11 @@ extracted cells. The stability bench also prints the closed-loop bandwidth that 
 from the loop gain, and the rise, overshoot and ringing of the preamplifier, stage 1 and
 shaper outputs after a 9,000 e charge.
 
-That CI run took 58.1 CPU-minutes (user plus sys: 3,403 s and 80 s) and 11.7 minutes on
-8 cores. CI may take 20 times the CPU time of `make count` at tt on the same machine.
-`make count` took 225 s of CPU in that run's clone right after it, so CI took 15.5
-times that. Earlier runs on the same machine that day took 16.8 times (935f18e) and
-13.8 times (2e4255c) their `make count`. The flow runs on two threads, and CI runs with one BLAS thread, because
+The clean-clone CI run on 630bd23 took 71.4 CPU-minutes (user plus sys: 4,192 s and
+91 s) and 14.5 minutes on 8 cores. CI may take 20 times the CPU time of `make count` at
+tt on the same machine. `make count` took 266 s of CPU in that run's clone right after
+it, so CI took 16.1 times that. Earlier CI runs took 12.1 times (9827fcc) and 15.5 times
+(225a8c1) their `make count`. The flow runs on two threads, and CI runs with one BLAS thread, because
 more threads only added CPU time there (design notes, CI over its CPU budget). Runs
 outside CI, on the channel as above (`make train` on commit a54279e, whose circuits are
 those of 714a6e1):
